@@ -1,0 +1,3 @@
+[design]
+cell = "inverter
+ports = ["a", "y"

@@ -1,0 +1,32 @@
+# lynx-sizer
+
+lynx-sizer holds the analog front end of a photon-counting sampler on IHP SG13G2, together with `lynx`, the Python tool that sizes it. The tool characterises the kit's devices with batch ngspice runs, sizes each block from those tables and from hand equations, and writes the block's schematic and testbenches from its design point in `designs/`. Each layout is drawn by a KLayout script in `layout/` from the same design point, so a size change reaches both views at once.
+
+## Use
+
+On a fresh machine, `make` creates the virtual environment in `.venv`, writes the netlists and benches, draws the layout and runs the sign-off of the sense latch. `make test` does the same set-up, runs pytest and then every sign-off configuration in `signoff/`, and prints `signoff/pending`.
+
+| Target | Result |
+|---|---|
+| `make` | netlists, layout and sign-off of the sense latch |
+| `make netlists` | `cells/sense_latch.spice` and `benches/*.sp` from `designs/sense_latch.toml` |
+| `make gds` | `build/gds/sense_latch.gds` |
+| `make signoff` | `signoff run signoff/sense_latch.toml` and its verdict |
+| `make test` | pytest, every sign-off configuration, then the pending list |
+
+## Sign-off
+
+The project is judged by the `signoff` command installed on the machine, and a block is signed off only when the last line of its run is `SIGNOFF PASS`. While work is under way, `make test` also accepts `SIGNOFF OPEN`, where everything that failed is listed in `signoff/pending`. Any other last line, a non-zero exit or a run with no verdict fails the target.
+
+## Requirements
+
+The following must be on the machine:
+
+- Python 3.11 or newer, with `venv`
+- ngspice 45
+- KLayout
+- Magic and Netgen
+- the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`)
+- `signoff`
+
+Every recipe and every simulation sets `PDK=ihp-sg13g2` itself, because the machines carry `PDK=sky130A`.
