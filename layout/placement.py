@@ -21,6 +21,7 @@ M1_AROUND_VIA = 50
 M2_WIDTH = 200
 M2_SPACE = 210
 M2_AROUND_VIA = 50
+M2_PAD_LONG = 500   # with the 290 nm side, just over the least Metal2 area
 GRID = 5
 
 
@@ -93,10 +94,15 @@ class Sheet:
         self.box("metal2", x - pad, y - pad, x + pad, y + pad, both)
         self.box("metal3", x - pad, y - pad, x + pad, y + pad, both)
 
-    def stack(self, x, y, both=False):
-        """Metal1 up to Metal3."""
+    def stack(self, x, y, both=False, upright=False):
+        """Metal1 up to Metal3. The Metal2 between is stretched to its least area, across or upright."""
         self.via1(x, y, both)
         self.via2(x, y, both)
+        long, short = M2_PAD_LONG // 2, VIA // 2 + M2_AROUND_VIA
+        if upright:
+            self.box("metal2", x - short, y - long, x + short, y + long, both)
+        else:
+            self.box("metal2", x - long, y - short, x + long, y + short, both)
 
     def wire(self, layer, points, width=None, both=False):
         """Manhattan wire through the points, as boxes with square ends."""

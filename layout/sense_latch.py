@@ -69,8 +69,8 @@ def height(names):
 
 def tap_strip(kind, y, left, right):
     """A row of substrate or well ties with a Metal1 rail over it; returns the rail's centre."""
-    cell = sheet.pcell(kind, w=f"{(right - left) / 1000:g}u", l=f"{TAP / 1000:g}u")
-    sheet.place(cell, left, y)
+    cell = sheet.pcell(kind, w=f"{(right - left - 600) / 1000:g}u", l=f"{TAP / 1000:g}u")
+    sheet.place(cell, left + 300, y)
     sheet.box("metal1", left, y + 80, right, y + TAP - 80)
     return y + TAP // 2
 
@@ -155,8 +155,8 @@ pmos_rows = [[placed[name] for name in names] for names in
               ["s2_latch_p_p", "s2_pre_xp", "s2_pre_bp", "s2_latch_p_n", "s2_pre_xn", "s2_pre_bn"],
               clock_p + ["s3_qb_p_in", "s3_qb_p_fb", "s3_q_p_in", "s3_q_p_fb"])]
 for devices in pmos_rows:
-    sheet.box("psd", min(d.left for d in devices) - 180, min(d.bottom for d in devices) - 180,
-              max(d.right for d in devices) + 180, max(d.top for d in devices) + 180)
+    sheet.box("psd", min(d.left for d in devices) - 180, min(d.bottom for d in devices) - 300,
+              max(d.right for d in devices) + 180, max(d.top for d in devices) + 300)
 sheet.box("nwell", -half, pmos_rows[0][0].bottom - 400, half, pmos_rows[1][0].top + 400)
 sheet.box("nwell", -half, pmos_rows[2][0].bottom - 400, half, vdd_high + TAP + 240)
 
@@ -208,7 +208,7 @@ for sign, y_cross in ((1, y_in_a), (-1, y_in_b)):
     sheet.via2(-sign * x_in, y_cross)
     sheet.wire("metal2", [(-sign * x_in, y_cross), (sign * x_d, y_cross)])
     sheet.via1(sign * x_d, y_cross)
-    sheet.wire("metal1", [(sign * x_d, y_cross), (sign * x_d, low.bottom - 300)], width=290)
+    sheet.wire("metal1", [(sign * x_d, y_cross), (sign * x_d, low.bottom - 325)], width=290)
 sheet.pin("metal3", "inp", -x_in, y_in_a)
 sheet.pin("metal3", "inn", x_in, y_in_b)
 
@@ -218,6 +218,7 @@ for name in ("s1_dummy_3", "s1_dummy_1"):
     for device in (placed[name], placed[twin(name)]):
         bar = device.draw_gate(extend_left=device.left + x_vss + 200 if device.left < 0 else 0,
                                extend_right=x_vss + 200 - device.right if device.left > 0 else 0)
+        sheet.box("metal1", device.strips[0][0], bar.bottom, device.strips[-1][1], bar.top)
         for left, right in device.strips:
             if device.gate_side == "top":
                 sheet.box("metal1", left, device.top - 10, right, bar.bottom + 10)
@@ -280,7 +281,7 @@ latch_p2, pre_x2, pre_b2 = placed["s2_latch_p_p"], placed["s2_pre_xp"], placed["
 for device in pmos_rows[1]:
     to_rail(device, rails["vdd_mid"])
 x_x2 = x_s2
-x_b2 = (pre_x2.right + pre_b2.left) // 2
+x_b2 = pre_b2.left
 sheet.stack(x_x2, latch_p2.middle, both=True)
 sheet.via1(centre(pre_x2.drain_strips()), latch_p2.middle, both=True)
 sheet.wire("metal2", [(x_x2, latch_p2.middle), (centre(pre_x2.drain_strips()), latch_p2.middle)], both=True)
@@ -293,12 +294,13 @@ sheet.via2(x_b2, latch_p2.middle, both=True)
 latch_n2, in2, tail2 = placed["s2_latch_n_p"], placed["s2_in_p"], placed["s2_tail"]
 gate_block(latch_p2, latch_n2)
 gate_block(placed["s2_latch_p_n"], placed["s2_latch_n_n"])
-ck2_bar = pre_x2.draw_gate(extend_right=-pre_x2.right)
-placed["s2_pre_xn"].draw_gate(extend_left=placed["s2_pre_xn"].left)
+ck2_bar = pre_x2.draw_gate()
+placed["s2_pre_xn"].draw_gate()
+sheet.box("metal1", ck2_bar.right - 10, ck2_bar.bottom, 0, ck2_bar.top, both=True)
 pre_b2.draw_gate()
 placed["s2_pre_bn"].draw_gate()
 tail2_gate = tail2.draw_gate()
-sheet.box("metal1", -150, ck2_bar.bottom, 150, tail2_gate.top)
+sheet.box("metal1", -80, ck2_bar.bottom, 80, tail2_gate.top)
 y_ck2 = (ck2_bar.bottom + ck2_bar.top) // 2
 in2_gate = in2.draw_gate()
 placed["s2_in_n"].draw_gate()
@@ -358,10 +360,10 @@ y_out = clock3.middle - 250
 y_p = placed["ckb_p"].middle
 
 
-def output_column(x):
+def output_column(x, upright=False):
     """An inverter's or a NAND's output: nmos drain, pmos drain and the Metal3 between them."""
-    sheet.stack(x, y_out)
-    sheet.stack(x, y_p)
+    sheet.stack(x, y_out, upright=upright)
+    sheet.stack(x, y_p, upright=True)
     sheet.wire("metal3", [(x, y_out), (x, y_p)])
 
 
@@ -371,15 +373,16 @@ def block_x(name):
 
 x_ckb, x_ck1 = centre(placed["ckb_n"].drain_strips()), centre(placed["ck1_n"].drain_strips())
 x_ck1b, x_ck2 = centre(placed["ck1b_n"].drain_strips()), centre(placed["ck2_n"].drain_strips())
-for x in (x_ckb, x_ck1, x_ck1b, x_ck2):
+for x in (x_ckb, x_ck1, x_ck1b):
     output_column(x)
+output_column(x_ck2, upright=True)
 
 # ck_b and ck1 to the next inverters, ck1 down the axis, ck1_b on its own track
 
 sheet.via2(x_ckb, y3)
 sheet.wire("metal2", [(x_ckb, y3), (block_x("ck1_n"), y3)])
 sheet.via1(block_x("ck1_n"), y3)
-sheet.wire("metal2", [(x_ck1, y_out), (0, y_out)])
+sheet.wire("metal2", [(x_ck1, y_out), (0, y_out)], width=290)
 sheet.via2(0, y_out)
 sheet.via2(0, y3)
 sheet.wire("metal2", [(0, y3), (block_x("ck1b_n"), y3)])
@@ -387,8 +390,7 @@ sheet.via1(block_x("ck1b_n"), y3)
 sheet.via2(x_ck1b, y4)
 sheet.wire("metal2", [(x_ck1b, y4), (block_x("ck2_n"), y4)])
 sheet.via1(block_x("ck2_n"), y4)
-sheet.via2(0, tail_gate.top - 145)
-sheet.via1(0, tail_gate.top - 145)
+sheet.stack(0, tail_gate.top - 145)
 sheet.wire("metal3", [(0, tail_gate.top - 145), (0, y3)])
 
 # ck2 from its inverter to both stage 2 columns
@@ -397,6 +399,7 @@ y_ck2_track = clock3.middle + 250
 sheet.via2(x_ck2, y_ck2_track)
 sheet.via2(-x_ck2, y_ck2_track)
 sheet.wire("metal2", [(-x_ck2, y_ck2_track), (x_ck2, y_ck2_track)])
+sheet.wire("metal2", [(x_ck2, y_out), (x_ck2, y_ck2_track)], width=290)
 sheet.wire("metal3", [(x_ck2, y_ck2), (x_ck2, y_ck2_track)], both=True)
 sheet.box("metal1", -x_ck2 - 145, ck2_bar.bottom, ck2_bar.left + 10, ck2_bar.top, both=True)
 sheet.stack(-x_ck2, y_ck2, both=True)
@@ -404,8 +407,8 @@ sheet.stack(-x_ck2, y_ck2, both=True)
 # SR latch: outputs, inputs from stage 2 and the cross-coupled feedback
 
 x_qb = centre(nand_n_in.drain_strips())
-output_column(x_qb)
-output_column(-x_qb)
+output_column(x_qb, upright=True)
+output_column(-x_qb, upright=True)
 sheet.via1(centre(nand_p_fb.drain_strips()), y_p, both=True)
 sheet.wire("metal2", [(centre(nand_p_fb.drain_strips()), y_p), (x_qb, y_p)], both=True)
 sheet.wire("metal3", [(x_x2, latch_n2.middle), (x_x2, y3)], both=True)
