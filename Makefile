@@ -8,7 +8,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all netlists gds signoff test
+.PHONY: all netlists views gds signoff test
 .DELETE_ON_ERROR:
 
 all: netlists gds signoff
@@ -18,7 +18,12 @@ $(BIN)/lynx: pyproject.toml
 	$(BIN)/pip install -e .
 	touch $@
 
+# fresh views go to build/netlists, where sign-off holds the committed ones equal to them
 netlists: $(BIN)/lynx
+	$(BIN)/lynx netlist sense_latch --out build/netlists
+
+# after a change of design point, the committed views are written again
+views: $(BIN)/lynx
 	$(BIN)/lynx netlist sense_latch
 
 gds: build/gds/sense_latch.gds

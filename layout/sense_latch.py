@@ -137,7 +137,7 @@ y += TAP
 
 # outline, rails and wells
 
-half = max(max(-device.left, device.right) for device in placed.values()) + 300
+half = max(max(max(-device.left, device.right) for device in placed.values()) + 300, -x_s2 + 1400)
 x_vss, x_vdd = half - 350, half - 850
 rails = {}
 for bottom, kind, net in ((vss_low, "ptap1", "vss_low"), (vss_high, "ptap1", "vss_high"),
@@ -357,14 +357,14 @@ clock3 = placed["ckb_n"]
 y3 = clock3.gate_bar_y()[0] + 145
 y4, y_q, y_qb = y3 + 500, y3 + 1000, y3 + 1500
 y_out = clock3.middle - 250
-y_p = placed["ckb_p"].middle
+y_p = nand_p_in.middle
 
 
-def output_column(x, upright=False):
+def output_column(x, pmos, upright=False):
     """An inverter's or a NAND's output: nmos drain, pmos drain and the Metal3 between them."""
     sheet.stack(x, y_out, upright=upright)
-    sheet.stack(x, y_p, upright=True)
-    sheet.wire("metal3", [(x, y_out), (x, y_p)])
+    sheet.stack(x, pmos.middle, upright=True)
+    sheet.wire("metal3", [(x, y_out), (x, pmos.middle)])
 
 
 def block_x(name):
@@ -373,9 +373,9 @@ def block_x(name):
 
 x_ckb, x_ck1 = centre(placed["ckb_n"].drain_strips()), centre(placed["ck1_n"].drain_strips())
 x_ck1b, x_ck2 = centre(placed["ck1b_n"].drain_strips()), centre(placed["ck2_n"].drain_strips())
-for x in (x_ckb, x_ck1, x_ck1b):
-    output_column(x)
-output_column(x_ck2, upright=True)
+for x, name in ((x_ckb, "ckb_p"), (x_ck1, "ck1_p"), (x_ck1b, "ck1b_p")):
+    output_column(x, placed[name])
+output_column(x_ck2, placed["ck2_p"], upright=True)
 
 # ck_b and ck1 to the next inverters, ck1 down the axis, ck1_b on its own track
 
@@ -407,8 +407,8 @@ sheet.stack(-x_ck2, y_ck2, both=True)
 # SR latch: outputs, inputs from stage 2 and the cross-coupled feedback
 
 x_qb = centre(nand_n_in.drain_strips())
-output_column(x_qb, upright=True)
-output_column(-x_qb, upright=True)
+output_column(x_qb, nand_p_in, upright=True)
+output_column(-x_qb, placed["s3_q_p_in"], upright=True)
 sheet.via1(centre(nand_p_fb.drain_strips()), y_p, both=True)
 sheet.wire("metal2", [(centre(nand_p_fb.drain_strips()), y_p), (x_qb, y_p)], both=True)
 sheet.wire("metal3", [(x_x2, latch_n2.middle), (x_x2, y3)], both=True)

@@ -6,7 +6,8 @@ from lynx import __version__, netlist
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
-    for path in netlist.write(arguments.cell, Path(arguments.root)):
+    out = Path(arguments.out) if arguments.out else None
+    for path in netlist.write(arguments.cell, Path(arguments.root), out=out):
         print(path.as_posix())
     return 0
 
@@ -19,6 +20,7 @@ def parser() -> argparse.ArgumentParser:
     views = commands.add_parser("netlist", help="write a cell's schematic and benches from its design point")
     views.add_argument("cell", help="cell name, read from designs/CELL.toml")
     views.add_argument("--root", default=".", help="project root (default: the current folder)")
+    views.add_argument("--out", help="folder for the views (default: the project root, where they are committed)")
     views.set_defaults(handler=netlist_command)
     return top
 

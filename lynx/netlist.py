@@ -156,10 +156,10 @@ def render(cell: str, root: Path = Path("."), templates: Path = TEMPLATES) -> di
     return outputs
 
 
-def write(cell: str, root: Path = Path("."), templates: Path = TEMPLATES) -> list[Path]:
+def write(cell: str, root: Path = Path("."), templates: Path = TEMPLATES, out: Path | None = None) -> list[Path]:
     written = []
     for relative, text in render(cell, root, templates).items():
-        path = root / relative
+        path = (out if out is not None else root) / relative
         path.parent.mkdir(parents=True, exist_ok=True)
 
         # an unchanged view keeps its time stamp

@@ -9,7 +9,8 @@ On a fresh machine, `make` creates the virtual environment in `.venv`, writes th
 | Target | Result |
 |---|---|
 | `make` | netlists, layout and sign-off of the sense latch |
-| `make netlists` | `cells/sense_latch.spice` and `benches/*.sp` from `designs/sense_latch.toml` |
+| `make netlists` | fresh views from `designs/sense_latch.toml` in `build/netlists`, which sign-off holds equal to the committed ones |
+| `make views` | `cells/sense_latch.spice` and `benches/*.sp` written again after a change of design point |
 | `make gds` | `build/gds/sense_latch.gds` |
 | `make signoff` | `signoff run signoff/sense_latch.toml` and its verdict |
 | `make test` | pytest, every sign-off configuration, then the pending list |
