@@ -120,7 +120,7 @@ inner = -GAP // 2 - width("s2_pre_bp") // 2
 pmos2_names = ["s2_latch_p_p", "s2_pre_xp", "s2_pre_bp"]
 row(y, "top", left=pmos2_names, at={"s2_latch_p_p": x_s2, "s2_pre_bp": inner,
                                     "s2_pre_xp": inner - width("s2_pre_bp") // 2 - GAP - width("s2_pre_xp") // 2})
-y += height(pmos2_names) + 2150
+y += height(pmos2_names) + 2650
 nmos2_names = ["s2_in_p", "s2_latch_n_p", "s2_tail"]
 row(y, "bottom", left=nmos2_names[:2], centre=["s2_tail"])
 y += height(nmos2_names) + 700
@@ -176,7 +176,8 @@ tail_bar = (bar.bottom + bar.top) // 2
 sheet.stack(x_t, tail_bar, both=True)
 sheet.wire("metal3", [(x_t, tail.middle), (x_t, tail_bar)], both=True)
 
-# input pair drains: s1_bp crosses in the lower row and s1_bn in the upper, with twin stubs that even out the load
+# input pair drains: s1_bp crosses in the lower row and s1_bn in the upper, with twin stubs that even out the load.
+# Each net has one track next to the shared tail bar and one next to a gate bar, in both rows.
 
 y_low_hi, y_low_lo = low.middle + 250, low.middle - 250
 y_high_hi, y_high_lo = high.middle + 250, high.middle - 250
@@ -186,10 +187,10 @@ sheet.via2(-x_d, y_low_hi)
 sheet.via1(-x_d, y_low_lo)
 sheet.wire("metal2", [(-x_d, y_low_lo), (x_d, y_low_lo)])
 sheet.via2(x_d, y_low_lo)
-sheet.stack(-x_d, y_high_lo)
-sheet.wire("metal2", [(-x_d, y_high_lo), (x_d, y_high_lo)])
-sheet.stack(x_d, y_high_hi)
-sheet.wire("metal2", [(x_d, y_high_hi), (-x_d, y_high_hi)])
+sheet.stack(-x_d, y_high_hi)
+sheet.wire("metal2", [(-x_d, y_high_hi), (x_d, y_high_hi)])
+sheet.stack(x_d, y_high_lo)
+sheet.wire("metal2", [(x_d, y_high_lo), (-x_d, y_high_lo)])
 
 # input gates: inp and inn come in on outer columns and cross under the lower row
 
@@ -199,7 +200,9 @@ placed["s1_in_n_a"].draw_gate()
 low.draw_gate()
 placed["s1_in_p_b"].draw_gate()
 gate_high = (high_gate.bottom + high_gate.top) // 2
-y_in_a, y_in_b = tail_gate.top - 145 + 620, tail_gate.top - 145 + 1120
+gate_low = low.bottom - Device.GATE_GAP - Device.BAR // 2
+# the inputs cross over the tail device, far from the drain tracks of the pair, and rise on Metal3
+y_in_a, y_in_b = tail.bottom - 500, tail.bottom
 sheet.via1(-x_d, gate_high, both=True)
 sheet.wire("metal2", [(-x_in, gate_high), (-x_d, gate_high)], both=True)
 sheet.via2(-x_in, gate_high, both=True)
@@ -207,8 +210,9 @@ for sign, y_cross in ((1, y_in_a), (-1, y_in_b)):
     sheet.wire("metal3", [(-sign * x_in, y_cross), (-sign * x_in, gate_high)])
     sheet.via2(-sign * x_in, y_cross)
     sheet.wire("metal2", [(-sign * x_in, y_cross), (sign * x_d, y_cross)])
-    sheet.via1(sign * x_d, y_cross)
-    sheet.wire("metal1", [(sign * x_d, y_cross), (sign * x_d, low.bottom - 325)], width=290)
+    sheet.via2(sign * x_d, y_cross)
+    sheet.wire("metal3", [(sign * x_d, y_cross), (sign * x_d, gate_low)])
+    sheet.stack(sign * x_d, gate_low)
 sheet.pin("metal3", "inp", -x_in, y_in_a)
 sheet.pin("metal3", "inn", x_in, y_in_b)
 
@@ -249,12 +253,14 @@ pre_bar = pre_x.draw_gate(extend_left=pre_x.left - pre_b.left)
 pre_b.draw_gate()
 placed["s1_pre_xn"].draw_gate(extend_right=placed["s1_pre_bn"].right - placed["s1_pre_xn"].right)
 placed["s1_pre_bn"].draw_gate()
-y_ck1 = (pre_bar.bottom + pre_bar.top) // 2
+y_gate_p = (pre_bar.bottom + pre_bar.top) // 2
+y_ck1 = y_gate_p - 500
 x_pre = (pre_x.left + pre_x.right) // 2
+sheet.wire("metal1", [(x_pre, y_gate_p), (x_pre, y_ck1)], both=True)
 sheet.via1(x_pre, y_ck1, both=True)
 sheet.wire("metal2", [(x_pre, y_ck1), (-x_pre, y_ck1)])
 sheet.via2(0, y_ck1)
-for sign, y_cross in ((1, y_ck1 - 500), (-1, y_ck1 - 1000)):
+for sign, y_cross in ((1, y_ck1 + 500), (-1, y_ck1 - 500)):
     sheet.via1(-sign * x_d, y_cross)
     sheet.wire("metal2", [(-sign * x_d, y_cross), (sign * x_x, y_cross)])
     sheet.via2(sign * x_x, y_cross)
@@ -272,8 +278,7 @@ sheet.via2(-x_x, y_lo, both=True)
 sheet.via1(x_bp_drain, y_hi, both=True)
 sheet.wire("metal2", [(x_bp_drain, y_hi), (-x_d, y_hi)], both=True)
 sheet.via2(-x_d, y_hi, both=True)
-sheet.wire("metal3", [(-x_d, y_low_hi), (-x_d, y_hi)])
-sheet.wire("metal3", [(x_d, y_low_lo), (x_d, y_hi)])
+sheet.wire("metal3", [(-x_d, y_low_lo), (-x_d, y_hi)], both=True)
 
 # stage 2 pmos row: sources to vdd, drains to the s2_xp and s2_bp columns
 
@@ -289,7 +294,8 @@ sheet.via1(centre(pre_b2.drain_strips()), latch_p2.middle, both=True)
 sheet.wire("metal2", [(centre(pre_b2.drain_strips()), latch_p2.middle), (x_b2, latch_p2.middle)], both=True)
 sheet.via2(x_b2, latch_p2.middle, both=True)
 
-# stage 2 channel: ck2 on one Metal1 net, cross-coupled gates, stage 1 outputs to the input gates
+# stage 2 channel: ck2 on one Metal1 net, cross-coupled gates, and the stage 1 outputs on the middle track
+# between the two cross-coupling tracks, so that s2_xp and s2_xn see them alike
 
 latch_n2, in2, tail2 = placed["s2_latch_n_p"], placed["s2_in_p"], placed["s2_tail"]
 gate_block(latch_p2, latch_n2)
@@ -305,14 +311,17 @@ y_ck2 = (ck2_bar.bottom + ck2_bar.top) // 2
 in2_gate = in2.draw_gate()
 placed["s2_in_n"].draw_gate()
 y_in2 = (in2_gate.bottom + in2_gate.top) // 2
-for sign, y_cross in ((1, y_ck2 + 500), (-1, y_ck2 + 1000)):
+y_s1x = y_ck2 + 1000
+for sign, y_cross in ((1, y_s1x - 500), (-1, y_s1x + 500)):
     sheet.via1(sign * x_x2, y_cross)
     sheet.wire("metal2", [(sign * x_x2, y_cross), (-sign * x_x2, y_cross)])
     sheet.via2(-sign * x_x2, y_cross)
-sheet.via2(-x_x, y_in2, both=True)
-sheet.wire("metal2", [(-x_x, y_in2), (centre(in2.drain_strips()), y_in2)], both=True)
-sheet.via1(centre(in2.drain_strips()), y_in2, both=True)
-sheet.wire("metal3", [(-x_x, latch_n1.middle), (-x_x, y_in2)], both=True)
+x_in2 = centre(in2.drain_strips())
+sheet.via2(-x_x, y_s1x, both=True)
+sheet.wire("metal2", [(-x_x, y_s1x), (x_in2, y_s1x)], both=True)
+sheet.via1(x_in2, y_s1x, both=True)
+sheet.wire("metal1", [(x_in2, y_s1x), (x_in2, y_in2)], both=True)
+sheet.wire("metal3", [(-x_x, latch_n1.middle), (-x_x, y_s1x)], both=True)
 
 # stage 2 nmos row: tail sources to vss on Metal2, s2_tail on Metal1, s2_bp and s2_xp
 
