@@ -2,7 +2,7 @@ import subprocess
 import sys
 from typing import NamedTuple
 
-SIGNED = ("SIGNOFF PASS", "SIGNOFF OPEN")
+SIGNED = ("PASS", "OPEN")
 
 
 class Verdict(NamedTuple):
@@ -21,9 +21,11 @@ def judge(exit_code: int, output: str) -> Verdict:
         return Verdict(False, f"exit {exit_code}, last line {last!r}")
     if not last:
         return Verdict(False, "no output, so no verdict")
-    if last in SIGNED:
+    # signoff adds the design and a summary after the verdict word
+    words = last.split()
+    if words[0] == "SIGNOFF" and len(words) > 1 and words[1] in SIGNED:
         return Verdict(True, last)
-    if last.startswith("SIGNOFF "):
+    if words[0] == "SIGNOFF":
         return Verdict(False, f"verdict {last!r} is not signed off")
     return Verdict(False, f"no verdict line, output ends with {last!r}")
 

@@ -13,6 +13,8 @@ LOG = "drc ... ok\nlvs ... ok\n"
     [
         (0, LOG + "SIGNOFF PASS\n"),
         (0, LOG + "SIGNOFF OPEN\n\n"),
+        (0, LOG + "SIGNOFF PASS sense_latch: 9 passed; not applicable: lef, goals\n"),
+        (0, LOG + "SIGNOFF OPEN sense_latch (not signed off): 5 passed; open: spec; not applicable: lef, goals\n"),
     ],
 )
 def test_signed_verdicts_pass(code, output):
@@ -29,6 +31,10 @@ def test_signed_verdicts_pass(code, output):
         (0, LOG, "no verdict line"),
         (0, LOG + "SIGNOFF PASS\nTraceback (most recent call last):\n", "no verdict line"),
         (0, LOG + "SIGNOFF PASSED\n", "not signed off"),
+        (0, LOG + "SIGNOFF OPENED sense_latch\n", "not signed off"),
+        (0, LOG + "SIGNOFF PARTIAL sense_latch (not signed off): 3 passed; not run: lock\n", "not signed off"),
+        (0, LOG + "SIGNOFF FAIL sense_latch (not signed off): 5 passed; failed: faults\n", "not signed off"),
+        (0, LOG + "SIGNOFF\n", "not signed off"),
         (0, "", "no output"),
         (1, LOG + "SIGNOFF PASS\n", "exit 1"),
         (-9, LOG + "SIGNOFF PASS\n", "exit -9"),
