@@ -1,14 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON3 ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV = .venv
 BIN = $(VENV)/bin
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_LVS = $(BIN)/python -m lynx.klayout_lvs --gds build/gds/sense_latch.gds --schematic cells/sense_latch.spice \
+	--wells build/gds/sense_latch.wells.toml --top sense_latch --run-dir build/klayout_lvs
+EXTRACTED = build/extracted/sense_latch.spice
+VALUES = build/signoff/sense_latch/spec/values.csv
+RUN ?= the signoff run in build/signoff/sense_latch
 
 # the machines carry PDK=sky130A, so every recipe gets the kit from here
 export PDK := ihp-sg13g2
 export PDK_ROOT
+export PYTHON_EXE
 
-.PHONY: all netlists views gds signoff test
+.PHONY: all netlists views gds signoff klayout-lvs energy-check reports rate test
 .DELETE_ON_ERROR:
 
 all: netlists gds signoff
@@ -35,13 +42,39 @@ build/gds/sense_latch.gds: $(wildcard layout/*.py) designs/sense_latch.toml
 signoff: netlists gds
 	$(BIN)/python -m lynx.verdict -- signoff run signoff/sense_latch.toml
 
-# every configuration runs and pending is printed before a bad verdict fails the target
+$(EXTRACTED): build/gds/sense_latch.gds cells/sense_latch.spice
+	signoff extract signoff/sense_latch.toml
+
+# C VDD squared over the switching nodes against energy_fj of the last signoff run
+energy-check: $(BIN)/lynx $(EXTRACTED)
+	$(BIN)/lynx energy --netlist $(EXTRACTED) --values $(VALUES) --design designs/sense_latch.toml \
+		--load q=10f --load qb=10f --run "$(RUN)" --report build/reports/energy_check.md
+
+# committed reports, after a signoff run named by RUN
+reports: $(BIN)/lynx $(EXTRACTED)
+	$(BIN)/lynx energy --netlist $(EXTRACTED) --values $(VALUES) --design designs/sense_latch.toml \
+		--load q=10f --load qb=10f --run "$(RUN)" --report reports/energy_check.md
+	$(BIN)/python -m lynx.predict --design designs/sense_latch.toml --netlist $(EXTRACTED) \
+		--out reports/sense_latch_predictions.md
+
+# CPU time per clock cycle of the extracted latch, for the CI budget
+rate: $(BIN)/lynx $(EXTRACTED)
+	$(BIN)/lynx rate --netlist $(EXTRACTED) --cycles 20 --noise-step 10p
+	$(BIN)/lynx rate --netlist $(EXTRACTED) --cycles 20 --noise-step 40p
+
+# kit KLayout LVS on the sense latch
+klayout-lvs: $(BIN)/lynx gds
+	$(KLAYOUT_LVS)
+
+# the kit LVS and every configuration run, and pending is printed before a bad verdict fails the target
 test: netlists gds
 	$(BIN)/pytest -q tests
 	status=0; \
+	$(KLAYOUT_LVS) || status=1; \
 	test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/"; status=1; }; \
 	for config in $(CONFIGS); do \
 		$(BIN)/python -m lynx.verdict -- signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory energy-check || status=1; \
 	cat signoff/pending || status=1; \
 	exit $$status

@@ -80,3 +80,89 @@ not built yet, the issue that will build it is named and the row stays in ``sign
      - Rf/Rin is chosen from the predicted loop gain at every corner, aiming at 13.5 dB at
        the worst one.
      - The preamp gain and prediction rows (preamp work, not yet built).
+
+CI time budget
+--------------
+
+CI must end within 60 minutes on a two-core machine, which is 120 CPU minutes. The budget
+below is rebuilt from the cycle rate of the extracted latch at ``tt``, measured on
+2026-12-22 by ``lynx rate --netlist build/extracted/sense_latch.spice --cycles 20
+--noise-step 10p`` and again with ``--noise-step 40p``, each pinned to one core by
+``taskset`` while other runs used the other cores. Each figure is the CPU time of ngspice
+with a print step of 10 ps, split into a cost per clock cycle and a cost to start a run from
+runs of 1 and 20 cycles. The rows without a source are from the 10 ps run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source on ``inp``
+     - CPU s per cycle
+     - CPU s per simulated ns
+     - CPU s to start a run
+   * - none
+     - 0.69
+     - 0.34
+     - 0.45
+   * - ``trnoise`` with a 10 ps step
+     - 2.88
+     - 1.44
+     - 0.36
+   * - ``trnoise`` with a 40 ps step
+     - 1.18
+     - 0.59
+     - 0.34
+
+A 10 ps print step gave the same delay as a 1 ps step within 0.3 ps at ``tt`` and ran 6.6
+times faster, so every bench uses 10 ps. The plan assumed 0.2 s per simulated ns with the
+10 ps ``trnoise`` source, and the measured rate is seven times that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 12 12 24
+
+   * - Step
+     - Work
+     - Plan (CPU min)
+     - Measured rate (CPU min)
+     - Fits
+   * - ``offset_ramp``
+     - 7 runs of 70 cycles
+     - 7
+     - 5.7
+     - yes
+   * - ``offset_mc``
+     - 280 runs of 11 bisection steps, 2 cycles each
+     - 28
+     - 73
+     - no, see below
+   * - ``noise``
+     - 7 runs of 170 decisions with a 10 ps source
+     - 12
+     - 57
+     - no, see below
+   * - ``delay``, ``energy``
+     - 7 runs of 4.25 cycles and 7 of 22
+     - 2
+     - 2.2
+     - yes
+   * - faults
+     - 14 ramp runs of 70 cycles, one LVS
+     - 16
+     - 11.4
+     - yes
+
+Two lines do not fit, and their methods change before they are built. No corner or sample
+is dropped.
+
+- ``offset_mc`` decides once per clock cycle and resets in the low half of the same cycle,
+  which halves it to 37 minutes. It then starts from a secant search on ``s1_xp`` minus
+  ``s1_xn`` read before regeneration, and ends with a bisection bracket of two decisions
+  around that estimate, so about 4 cycles a sample and 15 minutes in all.
+- ``noise`` uses a 40 ps ``trnoise`` step with twice the RMS amplitude. The density is then
+  the same at low frequency and within 3 dB up to 11 GHz, well above the 2 GHz to 3.3 GHz
+  bandwidth of a 150 ps to 250 ps integration. That is 23 minutes for 170 decisions at seven corners. The static RC check
+  of the source is run with the same step.
+
+With the tables (4), pytest and the layout checks (2), the preamp (5) and the slice (20) as
+planned, the rebuilt total is about 89 CPU minutes, or 45 minutes on two cores.

@@ -155,11 +155,17 @@ measure this in sign-off are not built yet.
 Results
 -------
 
-Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22 (signoff 1.6c) on the
-extracted RC netlist. Run B is ``signoff sim signoff/sense_latch.toml delay --schematic`` of
-the same day. The delay is clock at half supply to ``q`` at half supply with 5 mV of overdrive,
-after a decision of the other sign. ``q`` falling is the slower edge, because the NAND SR
-latch must first raise ``qb``.
+Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22 (signoff 1.6c), which
+simulates the benches on the extracted RC netlist. Run B is ``signoff sim
+signoff/sense_latch.toml delay --schematic`` and the same for ``energy``, on the same day.
+Run P is ``lynx predict`` on the extracted netlist of run A (``make reports``), which
+evaluates the plan's first-order equations from one operating-point deck per corner and
+the node capacitances. Its tables are in ``reports/sense_latch_predictions.md``.
+
+The delay is clock at half supply to ``q`` at half supply with 5 mV of overdrive, after a
+decision of the other sign. ``q`` falling is the slower edge, because the NAND SR latch must
+first raise ``qb``. The benches print every 10 ps, which gave the same delay as 1 ps within
+0.3 ps at ``tt``.
 
 .. list-table::
    :header-rows: 1
@@ -168,63 +174,120 @@ latch must first raise ``qb``.
    * - Corner
      - Rise, A (ps)
      - Fall, A (ps)
-     - Delay, A (ps)
+     - Rise, P (ps)
+     - Fall, P (ps)
      - Rise, B (ps)
      - Fall, B (ps)
-     - Delay, B (ps)
    * - ``tt``
-     - 499.9
-     - 635.8
-     - 635.8
-     - 427.9
-     - 528.9
-     - 528.9
+     - 499.6
+     - 635.6
+     - 405.4
+     - 478.3
+     - 428.6
+     - 529.6
    * - ``tt_cold``
-     - 485.8
-     - 617.4
-     - 617.4
-     - 421.6
-     - 521.8
-     - 521.8
+     - 486.1
+     - 617.7
+     - 391.4
+     - 461.9
+     - 422.7
+     - 523.1
    * - ``tt_hot``
      - 525.8
-     - 670.7
-     - 670.7
-     - 441.5
-     - 548.5
+     - 670.8
+     - 436.8
+     - 516.6
+     - 441.4
      - 548.5
    * - ``ss_cold``
-     - 592.5
-     - 752.7
-     - 752.7
-     - 517.4
-     - 637.2
-     - 637.2
+     - 592.6
+     - 752.8
+     - 515.1
+     - 603.4
+     - 518.2
+     - 638.2
    * - ``ss_hot``
      - 641.5
-     - 819.7
-     - 819.7
-     - 538.2
-     - 667.4
-     - 667.4
+     - 819.9
+     - 544.3
+     - 644.9
+     - 538.0
+     - 667.3
    * - ``ff_cold``
-     - 398.4
-     - 505.9
-     - 505.9
-     - 344.2
-     - 426.9
-     - 426.9
+     - 398.6
+     - 506.5
+     - 302.2
+     - 359.1
+     - 346.1
+     - 428.6
    * - ``ff_hot``
-     - 433.2
-     - 554.7
-     - 554.7
+     - 433.5
+     - 555.2
+     - 355.1
+     - 420.9
      - 367.7
-     - 458.2
-     - 458.2
+     - 458.3
 
-The specification allows 500 ps, so the first cut misses the ``delay`` row at every corner
-after extraction, by up to 320 ps at ``ss_hot``. The row stays in ``signoff/pending`` with
-that figure until the sizer's design point meets it.
+The specification allows 500 ps for the worse edge, so the first cut misses the ``delay``
+row at every corner after extraction, by up to 320 ps at ``ss_hot``. Extraction adds 15 % to
+23 % to the schematic's figures. The prediction is low by a factor of 1.15 to 1.41 on the
+extracted netlist, and it orders the corners as the benches do. It has neither the second
+stage's regeneration nor the slower edges of a partly switched driver, so it is a floor
+rather than an estimate. Note that it puts the integration gain at ``ff_hot`` below 1
+(0.93), so the regeneration term carries most of the decision there.
+
+The energy is the charge drawn from ``vdd`` over 20 whole clock periods with the input
+alternating in sign, times 1.2 V, divided by 20. It includes the bench's 10 fF on ``q`` and
+``qb``. The prediction is C VDD squared over the switching nodes of the design point's
+``[energy]`` table, with zero-bias device capacitance, so it is the same at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Energy, A (fJ)
+     - Energy, P (fJ)
+     - Energy, B (fJ)
+   * - ``tt``
+     - 281.8
+     - 269.2
+     - 234.8
+   * - ``tt_cold``
+     - 276.3
+     - 269.2
+     - 229.9
+   * - ``tt_hot``
+     - 294.4
+     - 269.2
+     - 245.9
+   * - ``ss_cold``
+     - 266.9
+     - 269.2
+     - 218.8
+   * - ``ss_hot``
+     - 282.5
+     - 269.2
+     - 232.8
+   * - ``ff_cold``
+     - 286.1
+     - 269.2
+     - 242.5
+   * - ``ff_hot``
+     - 307.7
+     - 269.2
+     - 261.9
+
+The specification allows 250 fJ, so the first cut misses the ``energy`` row at every corner
+after extraction, by up to 58 fJ at ``ff_hot``. The outputs of the first two clock inverters
+take about a third of the predicted energy (``ck_b`` 30 fJ and ``ck1`` 58 fJ in
+``reports/energy_check.md``), which points the sizer at those inverters. Both rows stay in ``signoff/pending`` with
+these figures until the sizer's design point meets them.
+
+The energy check of ``make energy-check`` compares the prediction with run A's figure at
+``tt`` on every CI run. It passes when the bench lies between 0.7 and 1.4 times the hand
+sum, so a count of half-periods or a lost factor of ``vdd`` fails. In run A the ratio is
+1.05.
 
 .. list-table::
    :header-rows: 1
@@ -240,15 +303,24 @@ that figure until the sizer's design point meets it.
      - A
    * - DRC (the kit's rules, without density and antenna)
      - clean
-     -
+     - none
      - A
-   * - LVS against ``cells/sense_latch.spice``
+   * - LVS against ``cells/sense_latch.spice`` (Magic and netgen)
      - match
-     -
+     - none
      - A
+   * - LVS with the kit's KLayout deck (``make klayout-lvs``)
+     - match
+     - none
+     - ``make klayout-lvs`` of 2026-12-22
    * - Opened tail net (``tests/faults/open_tail.patch``)
      - caught by LVS
-     -
+     - none
      - A
 
-Energy, noise and offset have no bench yet, and their rows stay in ``signoff/pending``.
+The kit's KLayout deck extracts every ``ntap1`` and ``ptap1`` as a device between the
+supply and its well, and keeps the two n-wells and the substrate as nets of their own. The
+layout script therefore writes ``build/gds/sense_latch.wells.toml`` beside the GDS with
+each well, its ties and its devices, and ``make klayout-lvs`` moves the bulk of each device
+in a copy of the schematic onto its well's net and adds the ties before it runs the deck.
+Noise and offset have no bench yet, and their rows stay in ``signoff/pending``.

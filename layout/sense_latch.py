@@ -12,6 +12,7 @@ from placement import Device, Sheet, VIA  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "sense_latch.toml"
 OUTPUT = ROOT / "build" / "gds" / "sense_latch.gds"
+WELLS = OUTPUT.with_suffix(".wells.toml")
 
 GAP = 500          # activ to activ inside a row
 PAD = VIA // 2 + 50
@@ -22,6 +23,7 @@ design = tomllib.loads(DESIGN.read_text())
 specs = {device["name"]: device for device in design["device"]}
 sheet = Sheet(design["design"]["cell"])
 placed = {}
+ties = []
 
 
 def twin(name):
@@ -71,6 +73,7 @@ def tap_strip(kind, y, left, right):
     """A row of substrate or well ties with a Metal1 rail over it; returns the rail's centre."""
     cell = sheet.pcell(kind, w=f"{(right - left - 600) / 1000:g}u", l=f"{TAP / 1000:g}u")
     sheet.place(cell, left + 300, y)
+    ties.append((kind, (right - left - 600) / 1000, TAP / 1000))
     sheet.box("metal1", left, y + 80, right, y + TAP - 80)
     return y + TAP // 2
 
@@ -446,5 +449,21 @@ for net, metal, x, y in (("s1_tail", "metal3", x_t, (tail.middle + tail_bar) // 
                          ("s3_nq", "metal1", -(jumper[0] + jumper[1]) // 2, nand_n_in.middle)):
     sheet.label(metal, net, x, y)
 
+# wells and their ties, for the kit's KLayout LVS, which extracts each tie as a device
+
+wells = {
+    "substrate": ("vss", "ptap1", [0, 1], [name for name, spec in specs.items() if spec["kind"] == "nmos"]),
+    "nwell_stages": ("vdd", "ntap1", [2], [device.name for device in pmos_rows[0] + pmos_rows[1]]),
+    "nwell_buffers": ("vdd", "ntap1", [3], [device.name for device in pmos_rows[2]]),
+}
+text = [f"# wells and ties of {OUTPUT.name}, written by layout/sense_latch.py"]
+for well, (supply, kind, strips, members) in wells.items():
+    assert all(ties[index][0] == kind for index in strips), well
+    area = sum(ties[index][1] * ties[index][2] for index in strips)
+    perimeter = sum(2 * (ties[index][1] + ties[index][2]) for index in strips)
+    names = ", ".join(f'"{name}"' for name in members)
+    text += ["", "[[well]]", f'net = "{well}"', f'supply = "{supply}"', f'tie = "{kind}"',
+             f"area_um2 = {area:.6g}", f"perimeter_um = {perimeter:.6g}", f"devices = [{names}]"]
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+WELLS.write_text("\n".join(text) + "\n")
 sheet.write(str(OUTPUT)); print("bbox", sheet.top.bbox(), "area", sheet.top.bbox().area()/1e6)

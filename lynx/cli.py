@@ -2,13 +2,45 @@ import argparse
 import sys
 from pathlib import Path
 
-from lynx import __version__, netlist
+from lynx import __version__, energy, kit, netlist, ngspice, rate
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
     out = Path(arguments.out) if arguments.out else None
     for path in netlist.write(arguments.cell, Path(arguments.root), out=out):
         print(path.as_posix())
+    return 0
+
+
+def energy_command(arguments: argparse.Namespace) -> int:
+    loads = {}
+    for item in arguments.load:
+        node, equals, text = item.partition("=")
+        if not equals or not node:
+            raise energy.EnergyError(f"a load is NODE=VALUE, not {item!r}")
+        loads[node] = energy.value(text, "--load")
+    wiring, devices = energy.read_netlist(Path(arguments.netlist))
+    charges = energy.read_charges(Path(arguments.design))
+    rows, hand = energy.hand_sum(wiring, devices, charges, loads, arguments.vdd)
+    bench = energy.read_bench(Path(arguments.values), arguments.corner)
+    ok, ratio = energy.judge(hand, bench)
+    text = energy.report(rows, hand, bench, ratio, ok, arguments.run, arguments.vdd)
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    print(text, end="")
+    return 0 if ok else 1
+
+
+def rate_command(arguments: argparse.Namespace) -> int:
+    netlist_path = Path(arguments.netlist)
+    for noise in (False, True):
+        one = rate.measure(netlist_path, 1, noise, arguments.noise_step)
+        many = rate.measure(netlist_path, arguments.cycles, noise, arguments.noise_step)
+        per_cycle, start = rate.split(one, many, arguments.cycles)
+        label = f"with {arguments.noise_step} trnoise" if noise else "without noise"
+        print(f"{label}: {per_cycle:.3f} CPU s per clock cycle ({per_cycle / rate.PERIOD_NS:.3f} per simulated ns), "
+              f"{start:.2f} CPU s to start a run (runs of 1 and {arguments.cycles} cycles at tt)")
     return 0
 
 
@@ -22,6 +54,23 @@ def parser() -> argparse.ArgumentParser:
     views.add_argument("--root", default=".", help="project root (default: the current folder)")
     views.add_argument("--out", help="folder for the views (default: the project root, where they are committed)")
     views.set_defaults(handler=netlist_command)
+
+    check = commands.add_parser("energy", help="compare the energy bench with C VDD squared over the switching nodes")
+    check.add_argument("--netlist", required=True, help="extracted netlist of the cell")
+    check.add_argument("--values", required=True, help="values.csv of the signoff run that measured energy_fj")
+    check.add_argument("--design", required=True, help="design point with the [energy] charges table")
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--vdd", type=float, default=1.2)
+    check.add_argument("--load", action="append", default=[], help="bench load as NODE=VALUE, for example q=10f")
+    check.add_argument("--run", required=True, help="the run that made the values, for the report")
+    check.add_argument("--report", help="write the table here as well")
+    check.set_defaults(handler=energy_command)
+
+    timing = commands.add_parser("rate", help="CPU time per clock cycle of the extracted latch at tt")
+    timing.add_argument("--netlist", required=True, help="extracted netlist of sense_latch")
+    timing.add_argument("--cycles", type=int, default=20)
+    timing.add_argument("--noise-step", default=rate.NOISE_STEP, help="time step of the trnoise source")
+    timing.set_defaults(handler=rate_command)
     return top
 
 
@@ -29,6 +78,6 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except netlist.NetlistError as error:
+    except (netlist.NetlistError, energy.EnergyError, rate.RateError, kit.KitError, ngspice.SimulationError) as error:
         print(f"lynx: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,2 @@
+[energy]
+charges = { a = 1, b = 0.5 }
