@@ -34,7 +34,8 @@ not built yet, the issue that will build it is named and the row stays in ``sign
      - The noise bench aims at a 10 % error near plus and minus 1.57 sigma, the slice uses a
        coarse ramp and a fine ramp around each tap, and the budget is rebuilt from a
        measured clock-cycle rate.
-     - Issue 3 measures the rate and rebuilds the budget table here.
+     - The measured rates and the rebuilt budget in the CI time budget section below.
+       The noise and Monte Carlo methods change as that section says when they are built.
    * - R3
      - Seven latches kick ``outp`` down by 60 to 126 mV at the clock edge while each tap
        moves about 6 mV, so every threshold shifts by two to four steps.
@@ -166,3 +167,7 @@ is dropped.
 
 With the tables (4), pytest and the layout checks (2), the preamp (5) and the slice (20) as
 planned, the rebuilt total is about 89 CPU minutes, or 45 minutes on two cores.
+
+The whole CI run as it stands, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` on
+2026-12-22, took 2 min 45 s of wall time and 4.0 CPU minutes. It then held pytest, the
+layout with both LVS runs, and the ``delay`` and ``energy`` benches at seven corners.
