@@ -15,10 +15,10 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 export PYTHON_EXE
 
-.PHONY: all netlists views gds signoff klayout-lvs energy-check reports rate test
+.PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports rate test
 .DELETE_ON_ERROR:
 
-all: netlists gds signoff
+all: netlists tables gds signoff
 
 $(BIN)/lynx: pyproject.toml
 	test -x $(BIN)/python || $(PYTHON3) -m venv $(VENV)
@@ -32,6 +32,18 @@ netlists: $(BIN)/lynx
 # after a change of design point, the committed views are written again
 views: $(BIN)/lynx
 	$(BIN)/lynx netlist sense_latch
+
+# device tables of every device, corner and temperature in build/tables
+tables: $(BIN)/lynx
+	$(BIN)/lynx tables
+
+# the full set again, with decks, points, wall time and peak memory
+bench-tables: $(BIN)/lynx
+	$(BIN)/lynx tables --bench
+
+# committed plots of doc/sizing.rst
+plots: tables
+	$(BIN)/python -m lynx.plots --tables build/tables --out doc/plots
 
 gds: build/gds/sense_latch.gds
 
@@ -67,8 +79,8 @@ klayout-lvs: $(BIN)/lynx gds
 	$(KLAYOUT_LVS)
 
 # the kit LVS and every configuration run, and pending is printed before a bad verdict fails the target
-test: netlists gds
-	$(BIN)/pytest -q tests
+test: netlists tables gds
+	$(BIN)/pytest -q -rxX tests
 	status=0; \
 	$(KLAYOUT_LVS) || status=1; \
 	test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/"; status=1; }; \

@@ -165,8 +165,9 @@ is dropped.
   bandwidth of a 150 ps to 250 ps integration. That is 23 minutes for 170 decisions at seven corners. The static RC check
   of the source is run with the same step.
 
-With the tables (4), pytest and the layout checks (2), the preamp (5) and the slice (20) as
-planned, the rebuilt total is about 89 CPU minutes, or 45 minutes on two cores.
+With the tables (2.2, from a build on two cores in the Sizing document), pytest and the
+layout checks (2), the preamp (5) and the slice (20) as planned, the rebuilt total is about
+87 CPU minutes, or 44 minutes on two cores.
 
 The whole CI run as it stands, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` on
 2026-12-22, took 2 min 45 s of wall time and 4.0 CPU minutes. It then held pytest, the

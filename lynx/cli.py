@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from lynx import __version__, energy, kit, netlist, ngspice, rate
+from lynx import __version__, energy, kit, netlist, ngspice, rate, tables
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
@@ -44,6 +44,35 @@ def rate_command(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def tables_command(arguments: argparse.Namespace) -> int:
+    generated_by = "lynx tables" + (" --reduced" if arguments.reduced else "")
+    try:
+        done, seconds = tables.timed_build(
+            devices=arguments.devices,
+            corners=arguments.corners,
+            temperatures=arguments.temperatures,
+            lengths=arguments.lengths,
+            reduced=arguments.reduced,
+            kit_name=arguments.kit,
+            build_folder=Path(arguments.build),
+            workers=arguments.workers,
+            generated_by=generated_by,
+        )
+    except tables.TablesError as error:
+        print(f"lynx: {error}", file=sys.stderr)
+        return 1
+    for result in done.results:
+        print(result.path.as_posix())
+    for path in done.tc_paths:
+        print(path.as_posix())
+    for note in done.notes:
+        print(note, file=sys.stderr)
+    if arguments.bench:
+        for line in tables.bench_lines(done, seconds, arguments.workers or ngspice.cores()):
+            print(line)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="lynx", description="Analog sizing on IHP SG13G2")
     top.add_argument("--version", action="version", version=f"lynx {__version__}")
@@ -71,6 +100,18 @@ def parser() -> argparse.ArgumentParser:
     timing.add_argument("--cycles", type=int, default=20)
     timing.add_argument("--noise-step", default=rate.NOISE_STEP, help="time step of the trnoise source")
     timing.set_defaults(handler=rate_command)
+
+    sweep = commands.add_parser("tables", help="device tables from ngspice sweeps of the kit models, in build/tables")
+    sweep.add_argument("--devices", nargs="+", metavar="DEVICE", help=f"default: {' '.join(tables.DEVICES)}")
+    sweep.add_argument("--corners", nargs="+", metavar="CORNER", help="kit sections such as mos_tt or res_wcs (default: all)")
+    sweep.add_argument("--temperatures", nargs="+", type=float, metavar="C", help="default: -40 27 125")
+    sweep.add_argument("--lengths", nargs="+", type=float, metavar="UM", help="MOS lengths in um (default: 13 from 0.13 to 2)")
+    sweep.add_argument("--reduced", action="store_true", help="small grid at mos_tt, hbt_typ and res_typ and 27 C")
+    sweep.add_argument("--bench", action="store_true", help="print decks, points, wall time and peak memory")
+    sweep.add_argument("--kit", default=kit.KIT)
+    sweep.add_argument("--build", default=str(kit.BUILD), help="folder for runs/ and tables/ (default: build)")
+    sweep.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
+    sweep.set_defaults(handler=tables_command)
     return top
 
 

@@ -4,16 +4,23 @@ lynx-sizer holds the analog front end of a photon-counting sampler on IHP SG13G2
 
 ## Use
 
-On a fresh machine, `make` creates the virtual environment in `.venv`, writes the netlists and benches, draws the layout and runs the sign-off of the sense latch. `make test` does the same set-up, runs pytest and then every sign-off configuration in `signoff/`, and prints `signoff/pending`.
+On a fresh machine, `make` creates the virtual environment in `.venv`, builds the device tables, writes the netlists and benches, draws the layout and runs the sign-off of the sense latch. `make test` does the same set-up, runs pytest, the kit's KLayout LVS and then every sign-off configuration in `signoff/`, checks the energy figure by hand, and prints `signoff/pending`.
 
 | Target | Result |
 |---|---|
-| `make` | netlists, layout and sign-off of the sense latch |
+| `make` | tables, netlists, layout and sign-off of the sense latch |
+| `make tables` | gm/ID, gm/IC and rppd tables at every corner and temperature in `build/tables` |
+| `make bench-tables` | the tables again, with decks, points, wall time and peak memory |
+| `make plots` | the plots of `doc/sizing.rst` in `doc/plots` |
 | `make netlists` | fresh views from `designs/sense_latch.toml` in `build/netlists`, which sign-off holds equal to the committed ones |
 | `make views` | `cells/sense_latch.spice` and `benches/*.sp` written again after a change of design point |
 | `make gds` | `build/gds/sense_latch.gds` |
 | `make signoff` | `signoff run signoff/sense_latch.toml` and its verdict |
-| `make test` | pytest, every sign-off configuration, then the pending list |
+| `make klayout-lvs` | the kit's KLayout LVS deck on the layout, with the wells that the layout script writes |
+| `make energy-check` | C VDD squared over the switching nodes against the last sign-off run's `energy_fj` at `tt` |
+| `make reports` | `reports/energy_check.md` and `reports/sense_latch_predictions.md` from the last sign-off run, named by `RUN` |
+| `make rate` | CPU time per clock cycle of the extracted latch, for the CI budget |
+| `make test` | pytest, the kit's KLayout LVS, every sign-off configuration, the energy check, then the pending list |
 
 ## Sign-off
 
