@@ -9,13 +9,18 @@ KLAYOUT_LVS = $(BIN)/python -m lynx.klayout_lvs --gds build/gds/sense_latch.gds 
 EXTRACTED = build/extracted/sense_latch.spice
 VALUES = build/signoff/sense_latch/spec/values.csv
 RUN ?= the signoff run in build/signoff/sense_latch
+SIGNOFF_DIR = build/signoff/sense_latch
+OFFSETS = build/offsets
+OFFSET_REPORTS ?= reports
+SAMPLES ?= 200
 
 # the machines carry PDK=sky130A, so every recipe gets the kit from here
 export PDK := ihp-sg13g2
 export PDK_ROOT
 export PYTHON_EXE
 
-.PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports rate test
+.PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports rate test \
+	captable ramp-schematic offset-compare mc
 .DELETE_ON_ERROR:
 
 all: netlists tables gds signoff
@@ -74,6 +79,30 @@ rate: $(BIN)/lynx $(EXTRACTED)
 	$(BIN)/lynx rate --netlist $(EXTRACTED) --cycles 20 --noise-step 10p
 	$(BIN)/lynx rate --netlist $(EXTRACTED) --cycles 20 --noise-step 40p
 
+# pairwise p/n capacitance table of the extracted latch, with the offset it implies
+captable: $(BIN)/lynx $(EXTRACTED)
+	$(BIN)/lynx captable --netlist $(EXTRACTED) --design designs/sense_latch.toml --report build/reports/captable.md
+
+# signoff sim exits 1 on a missed row as on a failed run, so lynx offsets rejects any run without its figures
+# slow-ramp offset of the schematic beside the extracted one of the signoff run named by RUN
+ramp-schematic: $(BIN)/lynx
+	signoff sim signoff/sense_latch.toml offset_ramp --schematic --out $(OFFSETS)/ramp_schematic || test $$? -eq 1
+	$(BIN)/lynx offsets ramp --schematic $(OFFSETS)/ramp_schematic --extracted $(SIGNOFF_DIR) \
+		--run "signoff sim in $(OFFSETS)/ramp_schematic and $(RUN)" --report $(OFFSET_REPORTS)/offset_ramp.md
+
+# ramp and bisection on the same five mismatch samples at tt
+offset-compare: $(BIN)/lynx gds
+	signoff sim signoff/sense_latch.toml offset_ramp --samples 5 --corner tt --out $(OFFSETS)/compare_ramp || test $$? -eq 1
+	signoff sim signoff/sense_latch.toml offset_mc --samples 5 --corner tt --out $(OFFSETS)/compare_bisection || test $$? -eq 1
+	$(BIN)/lynx offsets compare --ramp $(OFFSETS)/compare_ramp --bisection $(OFFSETS)/compare_bisection \
+		--report $(OFFSET_REPORTS)/offset_compare.md
+
+# sigma of the bisection offset over SAMPLES mismatch samples at every corner, outside CI
+mc: $(BIN)/lynx gds
+	signoff sim signoff/sense_latch.toml offset_mc --samples $(SAMPLES) --out $(OFFSETS)/mc || test $$? -eq 1
+	$(BIN)/lynx offsets mc --values $(OFFSETS)/mc --run "signoff sim offset_mc --samples $(SAMPLES) in $(OFFSETS)/mc" \
+		--report $(OFFSET_REPORTS)/offset_mc.md
+
 # kit KLayout LVS on the sense latch
 klayout-lvs: $(BIN)/lynx gds
 	$(KLAYOUT_LVS)
@@ -88,5 +117,8 @@ test: netlists tables gds
 		$(BIN)/python -m lynx.verdict -- signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory energy-check || status=1; \
+	$(MAKE) --no-print-directory captable || status=1; \
+	$(MAKE) --no-print-directory ramp-schematic OFFSET_REPORTS=build/reports || status=1; \
+	$(MAKE) --no-print-directory offset-compare OFFSET_REPORTS=build/reports || status=1; \
 	cat signoff/pending || status=1; \
 	exit $$status

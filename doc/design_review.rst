@@ -24,8 +24,10 @@ not built yet, the issue that will build it is named and the row stays in ``sign
      - high
      - Cross-quad of source-drain-source units (A B over B A) with row-end dummies, and the
        whole block mirrored about the axis through the pair.
-     - The layout in ``layout/sense_latch.py`` (DRC and LVS clean in ``signoff run``). The
-       capacitance table, the extracted ramp and the stub fault come with issue 5.
+     - The layout in ``layout/sense_latch.py`` (DRC and LVS clean in ``signoff run``), the
+       ``systematic_offset`` row on the extracted netlist at seven corners, ``make captable``
+       in CI, and the planted faults ``stub_s1_bn`` (a 1 um Metal1 stub on ``s1_bn``) and
+       ``input_size``, which that row must catch.
    * - R2
      - The CI budget undercounted the noise bench (657 or more decisions for a 5 % probit
        error, 275 s or more a corner) and the slice ramp, for 110 to 130 CPU minutes against
@@ -58,7 +60,9 @@ not built yet, the issue that will build it is named and the row stays in ``sign
      - medium
      - The design point keeps a map from each reference name to its net
        (``[names]`` in ``designs/sense_latch.toml``), and every net is labelled once.
-     - The map and the labels exist now. ``lynx captable`` and its tests come with issue 5.
+     - ``make captable`` on every extracted build in CI, which looks every name up through
+       the map and prints both, and ``tests/test_captable.py`` (a pair missing from the
+       netlist, a garbled line and a net with no mirror each fail).
    * - R6
      - A CI that only looks for FAIL passes SIGNOFF ERROR (exit 2), a crash with no verdict,
        and SIGNOFF PARTIAL.
@@ -128,15 +132,20 @@ times faster, so every bench uses 10 ps. The plan assumed 0.2 s per simulated ns
      - Measured rate (CPU min)
      - Fits
    * - ``offset_ramp``
-     - 7 runs of 70 cycles
+     - 7 runs of 70 cycles, and 7 on the schematic
      - 7
-     - 5.7
+     - 6.9
      - yes
    * - ``offset_mc``
-     - 280 runs of 11 bisection steps, 2 cycles each
+     - 280 runs of 11 bisection steps, 2 decisions each (run M)
      - 28
-     - 73
+     - 53
      - no, see below
+   * - offset comparison
+     - 5 ramp and 5 bisection runs at ``tt``
+     - none
+     - 4.8
+     - yes
    * - ``noise``
      - 7 runs of 170 decisions with a 10 ps source
      - 12
@@ -148,7 +157,7 @@ times faster, so every bench uses 10 ps. The plan assumed 0.2 s per simulated ns
      - 2.2
      - yes
    * - faults
-     - 14 ramp runs of 70 cycles, one LVS
+     - 14 ramp runs of 70 cycles, two builds, one LVS
      - 16
      - 11.4
      - yes
@@ -156,10 +165,12 @@ times faster, so every bench uses 10 ps. The plan assumed 0.2 s per simulated ns
 Two lines do not fit, and their methods change before they are built. No corner or sample
 is dropped.
 
-- ``offset_mc`` decides once per clock cycle and resets in the low half of the same cycle,
-  which halves it to 37 minutes. It then starts from a secant search on ``s1_xp`` minus
-  ``s1_xn`` read before regeneration, and ends with a bisection bracket of two decisions
-  around that estimate, so about 4 cycles a sample and 15 minutes in all.
+- ``offset_mc`` was built as a bisection with a warm-up decision in each step, because a
+  single decision from the operating point read up to 0.4 mV away from the ramp. It
+  measured 11.4 CPU s a run in the Monte Carlo run of the sense latch document (run M), 53
+  minutes for the row. It will start from a secant
+  search on ``s1_xp`` minus ``s1_xn`` read before regeneration and end with a bisection
+  bracket of two steps around that estimate, about 4 steps a sample and 20 minutes in all.
 - ``noise`` uses a 40 ps ``trnoise`` step with twice the RMS amplitude. The density is then
   the same at low frequency and within 3 dB up to 11 GHz, well above the 2 GHz to 3.3 GHz
   bandwidth of a 150 ps to 250 ps integration. That is 23 minutes for 170 decisions at seven corners. The static RC check
@@ -167,7 +178,9 @@ is dropped.
 
 With the tables (2.2, from a build on two cores in the Sizing document), pytest and the
 layout checks (2), the preamp (5) and the slice (20) as planned, the rebuilt total is about
-87 CPU minutes, or 44 minutes on two cores.
+98 CPU minutes, or 49 minutes on two cores. With the bisection as it is built now the total
+would be 131 CPU minutes, over the budget, so the secant start must come before the noise
+bench does.
 
 The whole CI run as it stands, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` on
 2026-12-22, took 2 min 45 s of wall time and 4.0 CPU minutes. It then held pytest, the

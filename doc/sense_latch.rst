@@ -133,9 +133,9 @@ other, so the layout keeps their surroundings alike instead.
 
 - ``ck1`` runs between the two cross-coupling tracks of the stage 1 latch, at the same
   distance from ``s1_xp`` and ``s1_xn``.
-- In each row of the cross-quad, one drain track lies next to the shared tail bar and the
-  other next to a gate bar. ``s1_bp`` has the tail-side track in the lower row and
-  ``s1_bn`` in the upper row.
+- Both drain nets of the cross-quad cross the axis on Metal2 in the lower row, and the upper
+  row carries twin stubs that give each net the same load. ``s1_bn`` takes the upper of the
+  two tracks in both rows.
 - The inputs cross over the stage 1 tail, away from the drain tracks, and rise to the
   lower gates on Metal3.
 - In the stage 2 channel, ``s1_xp`` and ``s1_xn`` take the middle track between the
@@ -143,20 +143,33 @@ other, so the layout keeps their surroundings alike instead.
 
 Before these changes the extracted block carried 0.28 fF more from ``ck1`` onto ``s1_xn`` than
 onto ``s1_xp``, and its offset was near -17 mV, so the ``delay`` bench could not resolve 5 mV.
-In the extracted netlist of run A, the coupling of ``s1_bp`` or ``s1_xp`` to any other net
-differs from its twin's by at most 0.03 fF. The inputs still couple unequally to ``s1_tail``
-(0.68 fF from ``inn``, 0.48 fF from ``inp``), which matters for kickback into a real source
-but not for the benches, whose inputs are ideal sources. A stepped-ramp deck kept outside the
-project, run on that netlist at 0.5 mV a clock, put the offset between -2 mV and -1.5 mV at
-``tt`` and ``ff_hot`` and between -1.5 mV and -1 mV at ``ss_cold``, against between -0.5 mV
-and 0 mV for the schematic at ``tt``. The offset benches and the capacitance table that will
-measure this in sign-off are not built yet.
+With ``s1_bp`` on the upper drain track of both rows, the ``offset_ramp`` bench still read
+-1.25 mV to -1.75 mV at the seven corners (``signoff sim signoff/sense_latch.toml
+offset_ramp`` of 2026-12-22 on that layout). To find where it came from, we reran that
+bench's ``tt`` deck on copies of the extracted netlist with some capacitors removed or
+added, using a script kept outside the project.
+
+- Without any wiring capacitor the offset was 0.05 mV, and with every wiring resistor
+  shorted it stayed at -1.65 mV, so the offset came from capacitance alone.
+- Removing every capacitor on ``s1_bp`` and ``s1_bn`` brought it to -0.45 mV, those on the
+  inputs to -1.05 mV and those on ``s1_xp`` and ``s1_xn`` to -1.25 mV. Removing those on
+  the stage 2 and SR latch nodes changed nothing.
+- One femtofarad moved the offset by about 15 mV from ``s1_bp`` to ``vss``, by 32 mV from
+  ``s1_bp`` to ``ck1`` and by -10 mV from ``s1_bp`` to ``s1_xp``. A coupling to a node that
+  moves during integration therefore counts with its own weight, and a sum of
+  capacitances does not predict the offset.
+
+Swapping the two tracks of only the lower row moved the offset to +1.65 mV, and of only
+the upper row to -3.25 mV. With both swapped, ``s1_bn`` takes the upper track in both rows
+and the offset is -0.15 mV to -0.05 mV at every corner, which is the layout in the
+repository now.
 
 Results
 -------
 
-Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22 (signoff 1.6c), which
-simulates the benches on the extracted RC netlist. Run B is ``signoff sim
+Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22, ended 18:32 (signoff 1.6c), on
+the layout with ``s1_bn`` on the upper drain tracks, which simulates the benches on the
+extracted RC netlist. Run B is ``signoff sim
 signoff/sense_latch.toml delay --schematic`` and the same for ``energy``, on the same day.
 Run P is ``lynx predict`` on the extracted netlist of run A (``make reports``), which
 evaluates the plan's first-order equations from one operating-point deck per corner and
@@ -179,58 +192,59 @@ first raise ``qb``. The benches print every 10 ps, which gave the same delay as 
      - Rise, B (ps)
      - Fall, B (ps)
    * - ``tt``
-     - 499.6
-     - 635.6
-     - 405.4
+     - 511.2
+     - 619.3
+     - 405.5
      - 478.3
      - 428.6
      - 529.6
    * - ``tt_cold``
-     - 486.1
-     - 617.7
+     - 496.7
+     - 603.2
      - 391.4
      - 461.9
      - 422.7
      - 523.1
    * - ``tt_hot``
-     - 525.8
-     - 670.8
+     - 537.8
+     - 653.0
      - 436.8
-     - 516.6
+     - 516.7
      - 441.4
      - 548.5
    * - ``ss_cold``
-     - 592.6
-     - 752.8
-     - 515.1
+     - 606.9
+     - 733.5
+     - 515.2
      - 603.4
      - 518.2
      - 638.2
    * - ``ss_hot``
-     - 641.5
-     - 819.9
+     - 657.3
+     - 796.9
      - 544.3
-     - 644.9
+     - 645.0
      - 538.0
      - 667.3
    * - ``ff_cold``
-     - 398.6
-     - 506.5
+     - 406.9
+     - 495.1
      - 302.2
-     - 359.1
+     - 359.2
      - 346.1
      - 428.6
    * - ``ff_hot``
-     - 433.5
-     - 555.2
+     - 443.7
+     - 539.6
      - 355.1
-     - 420.9
+     - 421.0
      - 367.7
      - 458.3
 
 The specification allows 500 ps for the worse edge, so the first cut misses the ``delay``
-row at every corner after extraction, by up to 320 ps at ``ss_hot``. Extraction adds 15 % to
-23 % to the schematic's figures. The prediction is low by a factor of 1.15 to 1.41 on the
+row at six corners after extraction, by up to 297 ps at ``ss_hot``, and meets it only at
+``ff_cold``. Extraction adds 15 % to 22 % to the schematic's figures. The prediction is low by
+a factor of 1.18 to 1.38 on the
 extracted netlist, and it orders the corners as the benches do. It has neither the second
 stage's regeneration nor the slower edges of a partly switched driver, so it is a floor
 rather than an estimate. Note that it puts the integration gain at ``ff_hot`` below 1
@@ -250,36 +264,36 @@ alternating in sign, times 1.2 V, divided by 20. It includes the bench's 10 fF o
      - Energy, P (fJ)
      - Energy, B (fJ)
    * - ``tt``
-     - 281.8
+     - 281.6
      - 269.2
      - 234.8
    * - ``tt_cold``
-     - 276.3
+     - 276.2
      - 269.2
      - 229.9
    * - ``tt_hot``
-     - 294.4
+     - 294.0
      - 269.2
      - 245.9
    * - ``ss_cold``
-     - 266.9
+     - 266.8
      - 269.2
      - 218.8
    * - ``ss_hot``
-     - 282.5
+     - 282.3
      - 269.2
      - 232.8
    * - ``ff_cold``
-     - 286.1
+     - 285.9
      - 269.2
      - 242.5
    * - ``ff_hot``
-     - 307.7
+     - 307.2
      - 269.2
      - 261.9
 
 The specification allows 250 fJ, so the first cut misses the ``energy`` row at every corner
-after extraction, by up to 58 fJ at ``ff_hot``. The outputs of the first two clock inverters
+after extraction, by up to 57 fJ at ``ff_hot``. The outputs of the first two clock inverters
 take about a third of the predicted energy (``ck_b`` 30 fJ and ``ck1`` 58 fJ in
 ``reports/energy_check.md``), which points the sizer at those inverters. Both rows stay in ``signoff/pending`` with
 these figures until the sizer's design point meets them.
@@ -288,6 +302,95 @@ The energy check of ``make energy-check`` compares the prediction with run A's f
 ``tt`` on every CI run. It passes when the bench lies between 0.7 and 1.4 times the hand
 sum, so a count of half-periods or a lost factor of ``vdd`` fails. In run A the ratio is
 1.05.
+
+Offset
+~~~~~~
+
+The slow ramp of ``offset_ramp`` steps ``inp`` by 1 mV a clock from -25 mV to +24 mV
+around ``inn`` at 0.9 V, in the low phase of the clock, and takes the crossing of the first
+rising decision as the coarse offset. A second ramp of 0.1 mV a clock over 20 cycles,
+starting 1 mV below the coarse value, refines it. A decision that keeps one sign over a
+ramp ends the run without a figure. ``offset_mc`` finds the offset of one mismatch sample
+by bisection from +/-40 mV down to an interval of 0.05 mV, with one ``tran`` for each step.
+Each step starts from the operating point with the clock low, makes one decision, resets for
+a low half period and reads the second decision 1.5 ns after the clock edge. A reset that
+follows a decision leaves the latch about 4 % of the offset away from the operating point,
+so a single decision per step disagreed with the ramp by 0.4 mV on two of five samples. An
+offset outside the starting range leaves every decision on one side and ends the run
+without a figure, and signoff names the sample.
+
+Run R is ``make ramp-schematic`` of 2026-12-22, whose report ``reports/offset_ramp.md``
+sets the schematic ramp beside the extracted ramp of run A. Run M is ``signoff sim
+signoff/sense_latch.toml offset_mc`` of 2026-12-22, ended 18:45, on the netlist of run A, with 40
+fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Schematic, R (mV)
+     - Extracted, A (mV)
+     - Sigma, M (mV)
+   * - ``tt``
+     - -0.05
+     - -0.05
+     - 7.75
+   * - ``tt_cold``
+     - -0.05
+     - -0.05
+     - 7.12
+   * - ``tt_hot``
+     - 0.05
+     - -0.15
+     - 8.83
+   * - ``ss_cold``
+     - -0.05
+     - -0.05
+     - 6.55
+   * - ``ss_hot``
+     - 0.05
+     - -0.15
+     - 8.14
+   * - ``ff_cold``
+     - -0.05
+     - -0.05
+     - 7.78
+   * - ``ff_hot``
+     - 0.25
+     - -0.05
+     - 9.62
+
+The ``systematic_offset`` row (1 mV) is met at every corner with a margin of 0.85 mV. The
+``random_offset`` row (5 mV) is missed at every corner, by up to 4.6 mV at ``ff_hot``. The
+input pair alone would give about 3.2 mV, so most of the spread comes from the stage 1
+latch pairs, whose mismatch the low integration gain of the first cut (0.93 to 2.41 in
+run P) hardly divides down. The row stays in ``signoff/pending`` with this figure until the
+sizer's design point meets it.
+
+``make offset-compare`` runs both benches on the same five mismatch samples at ``tt`` in CI.
+On 2026-12-22 the coarse ramp lay within 0.4 mV of the bisection and the refined ramp within
+0.07 mV, against limits of 1 mV and 0.2 mV.
+
+In run M, two of the 280 runs had a step whose outputs had not settled at the read (at
+``ss_cold`` with ``q`` at 0.31 of the supply, and at ``ff_hot`` with stage 2 at 0.16). Both
+lay within 0.16 mV of their trip point, and the bench takes such a step as the offset. Note
+that at ``ff_hot`` one stage 2 output can stay near mid supply after ``q`` has latched, with
+an input a few millivolts from the trip point. The stage 1 output that falls turns off the
+stage 2 input device that was pulling that node down. ``q`` is right in every such case
+seen, but the node keeps the SR latch input between the rails until the clock falls, and
+the sizer must look at the timing of ``ck2`` against stage 1.
+
+``make captable`` prints every p/n pair of the extracted netlist with each coupling set
+against its mirror, and the offset that the ``s1_bp``/``s1_bn`` difference would give by the
+plan's first-order equation (dC/Cb)/(gm/ID). On the netlist of run A the difference is
++0.036 fF, inside the layout target of 0.05 fF, and the equation gives +1.17 mV at ``tt``
+against -0.05 mV from the ramp. It counts every coupling as a load to ground, while the
+couplings to ``s1_xp``, ``s1_xn`` and ``ck1`` move with the integration, as the study above
+shows. Its scale was compared with the stub fault of run A, which adds 0.075 fF from
+``s1_bn`` to ``vss`` and moved the ramp from -0.05 mV to -1.65 mV at ``tt``. The equation gives
+-2.44 mV for that stub, 1.5 times the simulated shift, so the printed figure is a first-order
+estimate of the right sign and scale and not a prediction of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -317,10 +420,22 @@ sum, so a count of half-periods or a lost factor of ``vdd`` fails. In run A the 
      - caught by LVS
      - none
      - A
+   * - Metal1 stub of 1 um on ``s1_bn`` (``tests/faults/stub_s1_bn.patch``)
+     - caught by ``systematic_offset``, 1.35 mV to 1.95 mV
+     - none
+     - A
+   * - One input unit 10 % wider (``tests/faults/input_size.patch``)
+     - caught by ``systematic_offset``, 5.05 mV to 6.65 mV
+     - none
+     - A
+   * - ``s1_bp`` less ``s1_bn`` wiring capacitance (``make captable``)
+     - +0.036 fF
+     - 0.05 fF, the layout target
+     - netlist of A
 
 The kit's KLayout deck extracts every ``ntap1`` and ``ptap1`` as a device between the
 supply and its well, and keeps the two n-wells and the substrate as nets of their own. The
 layout script therefore writes ``build/gds/sense_latch.wells.toml`` beside the GDS with
 each well, its ties and its devices, and ``make klayout-lvs`` moves the bulk of each device
 in a copy of the schematic onto its well's net and adds the ties before it runs the deck.
-Noise and offset have no bench yet, and their rows stay in ``signoff/pending``.
+Noise has no bench yet, and its row stays in ``signoff/pending``.

@@ -179,21 +179,22 @@ tail_bar = (bar.bottom + bar.top) // 2
 sheet.stack(x_t, tail_bar, both=True)
 sheet.wire("metal3", [(x_t, tail.middle), (x_t, tail_bar)], both=True)
 
-# input pair drains: s1_bp crosses in the lower row and s1_bn in the upper, with twin stubs that even out the load.
-# Each net has one track next to the shared tail bar and one next to a gate bar, in both rows.
+# input pair drains: both nets cross the axis on Metal2 in the lower row, and twin stubs in the upper row even out
+# the load. s1_bn takes the upper track in both rows, because with s1_bp there the uneven coupling to the tail bar,
+# the gate bars and the stage 1 outputs gave -1.55 mV of extracted offset at tt.
 
 y_low_hi, y_low_lo = low.middle + 250, low.middle - 250
 y_high_hi, y_high_lo = high.middle + 250, high.middle - 250
-sheet.via1(x_d, y_low_hi)
-sheet.wire("metal2", [(x_d, y_low_hi), (-x_d, y_low_hi)])
-sheet.via2(-x_d, y_low_hi)
-sheet.via1(-x_d, y_low_lo)
-sheet.wire("metal2", [(-x_d, y_low_lo), (x_d, y_low_lo)])
-sheet.via2(x_d, y_low_lo)
-sheet.stack(-x_d, y_high_hi)
-sheet.wire("metal2", [(-x_d, y_high_hi), (x_d, y_high_hi)])
-sheet.stack(x_d, y_high_lo)
-sheet.wire("metal2", [(x_d, y_high_lo), (-x_d, y_high_lo)])
+sheet.via1(x_d, y_low_lo)
+sheet.wire("metal2", [(x_d, y_low_lo), (-x_d, y_low_lo)])
+sheet.via2(-x_d, y_low_lo)
+sheet.via1(-x_d, y_low_hi)
+sheet.wire("metal2", [(-x_d, y_low_hi), (x_d, y_low_hi)])
+sheet.via2(x_d, y_low_hi)
+sheet.stack(-x_d, y_high_lo)
+sheet.wire("metal2", [(-x_d, y_high_lo), (x_d, y_high_lo)])
+sheet.stack(x_d, y_high_hi)
+sheet.wire("metal2", [(x_d, y_high_hi), (-x_d, y_high_hi)])
 
 # input gates: inp and inn come in on outer columns and cross under the lower row
 

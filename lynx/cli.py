@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from lynx import __version__, energy, kit, netlist, ngspice, rate, tables
+from lynx import __version__, captable, energy, kit, netlist, ngspice, offsets, rate, tables
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
@@ -25,6 +25,39 @@ def energy_command(arguments: argparse.Namespace) -> int:
     bench = energy.read_bench(Path(arguments.values), arguments.corner)
     ok, ratio = energy.judge(hand, bench)
     text = energy.report(rows, hand, bench, ratio, ok, arguments.run, arguments.vdd)
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    print(text, end="")
+    return 0 if ok else 1
+
+
+def captable_command(arguments: argparse.Namespace) -> int:
+    try:
+        text = captable.run(Path(arguments.netlist), Path(arguments.design), with_offset=not arguments.no_offset)
+    except captable.CaptableError as error:
+        print(f"lynx: {error}", file=sys.stderr)
+        return 1
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    print(text, end="")
+    return 0
+
+
+def offsets_command(arguments: argparse.Namespace) -> int:
+    ok = True
+    try:
+        if arguments.method == "ramp":
+            text = offsets.ramp(Path(arguments.schematic), Path(arguments.extracted), arguments.run)
+        elif arguments.method == "compare":
+            text, ok = offsets.compare(Path(arguments.ramp), Path(arguments.bisection), arguments.corner)
+        else:
+            corners = tuple(corner for corner in arguments.corner.split(",") if corner)
+            text = offsets.mc(Path(arguments.values), arguments.run, corners)
+    except offsets.OffsetsError as error:
+        print(f"lynx: {error}", file=sys.stderr)
+        return 1
     if arguments.report:
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.report).write_text(text)
@@ -94,6 +127,36 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--run", required=True, help="the run that made the values, for the report")
     check.add_argument("--report", help="write the table here as well")
     check.set_defaults(handler=energy_command)
+
+    table = commands.add_parser("captable", help="pairwise p/n coupling capacitance of the extracted sense latch")
+    table.add_argument("--netlist", required=True, help="extracted netlist of sense_latch")
+    table.add_argument("--design", required=True, help="design point with the [names] and [mirror] tables")
+    table.add_argument("--report", help="write the Markdown report here as well")
+    table.add_argument("--no-offset", action="store_true", help="skip the ngspice operating points of the implied offset")
+    table.set_defaults(handler=captable_command)
+
+    report = commands.add_parser("offsets", help="offset reports from the run folders of signoff sim")
+    methods = report.add_subparsers(dest="method", required=True)
+
+    slow = methods.add_parser("ramp", help="schematic and extracted slow-ramp offsets at every corner")
+    slow.add_argument("--schematic", required=True, help="--out folder of signoff sim offset_ramp --schematic")
+    slow.add_argument("--extracted", required=True, help="--out folder of signoff sim offset_ramp")
+    slow.add_argument("--run", required=True, help="the run that made the figures, for the report")
+    slow.add_argument("--report", required=True, help="write the Markdown report here as well")
+
+    both = methods.add_parser("compare", help="ramp against bisection on the same mismatch samples")
+    both.add_argument("--ramp", required=True, help="--out folder of signoff sim offset_ramp --samples N")
+    both.add_argument("--bisection", required=True, help="--out folder of signoff sim offset_mc --samples N")
+    both.add_argument("--corner", default="tt")
+    both.add_argument("--report", help="write the table here as well")
+
+    spread = methods.add_parser("mc", help="sigma and mean of the bisection offset over the mismatch samples")
+    spread.add_argument("--values", required=True, help="--out folder of signoff sim offset_mc --samples N")
+    spread.add_argument("--run", required=True, help="the run that made the figures, for the report")
+    spread.add_argument("--report", required=True, help="write the Markdown report here as well")
+    spread.add_argument("--corner", default=",".join(offsets.CORNERS), help="corners with commas between them")
+
+    report.set_defaults(handler=offsets_command)
 
     timing = commands.add_parser("rate", help="CPU time per clock cycle of the extracted latch at tt")
     timing.add_argument("--netlist", required=True, help="extracted netlist of sense_latch")

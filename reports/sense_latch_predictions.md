@@ -12,7 +12,7 @@ the series nmos pair, taken as half the current of `s3_q_n_in`. Energy is C VDD 
 nodes of the design point's charge table. Both use zero-bias capacitance, so energy is the same at every corner.
 
 Node capacitance at VDD = 1.2 V, wiring and devices from the extracted netlist, with the bench's
-10 fF on `q` and `qb`: `s1_bp` 7.07 fF, `s1_xp` 28.04 fF, `ck_b` 20.62 fF, `ck1` 40.22 fF, `ck1_b` 7.05 fF, `ck2` 17.43 fF, `q` 24.48 fF, `qb` 24.15 fF.
+10 fF on `q` and `qb`: `s1_bp` 7.11 fF, `s1_xp` 28.04 fF, `ck_b` 20.62 fF, `ck1` 40.22 fF, `ck1_b` 7.05 fF, `ck2` 17.43 fF, `q` 24.48 fF, `qb` 24.15 fF.
 
 | Corner | ID (uA) | VT (mV) | gm_in (mS) | gm_n + gm_p (mS) | I_sat `ckb_n` (uA) | I_sat `ck1_p` (uA) | I_sat `ck1b_n` (uA) | I_sat `ck2_p` (uA) | I_sat `s3_q_p_in` (uA) | I_sat `s3_qb_p_in` (uA) | I_sat `s3_q_n_in` (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -26,10 +26,10 @@ Node capacitance at VDD = 1.2 V, wiring and devices from the extracted netlist, 
 
 | Corner | t_int (ps) | A | tau (ps) | t_regen (ps) | ck to ck2 (ps) | SR rise (ps) | SR fall (ps) | delay_rise_ps | delay_fall_ps | delay_ps | energy_fj |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 7.3 | 1.65 | 42.6 | 182.5 | 180.5 | 35.2 | 108.0 | 405.4 | 478.3 | 478.3 | 269.2 |
+| `tt` | 7.3 | 1.65 | 42.6 | 182.5 | 180.5 | 35.2 | 108.0 | 405.5 | 478.3 | 478.3 | 269.2 |
 | `tt_cold` | 7.2 | 2.01 | 43.7 | 178.5 | 172.5 | 33.2 | 103.7 | 391.4 | 461.9 | 461.9 | 269.2 |
-| `tt_hot` | 7.3 | 1.19 | 44.3 | 204.2 | 188.9 | 36.4 | 116.3 | 436.8 | 516.6 | 516.6 | 269.2 |
-| `ss_cold` | 9.8 | 2.41 | 64.1 | 250.2 | 214.2 | 40.9 | 129.1 | 515.1 | 603.4 | 603.4 | 269.2 |
-| `ss_hot` | 10.1 | 1.49 | 57.2 | 251.1 | 237.1 | 46.0 | 146.6 | 544.3 | 644.9 | 644.9 | 269.2 |
-| `ff_cold` | 5.2 | 1.64 | 31.5 | 135.2 | 135.7 | 26.0 | 83.0 | 302.2 | 359.1 | 359.1 | 269.2 |
-| `ff_hot` | 5.2 | 0.93 | 35.6 | 173.0 | 148.7 | 28.1 | 94.0 | 355.1 | 420.9 | 420.9 | 269.2 |
+| `tt_hot` | 7.3 | 1.19 | 44.3 | 204.2 | 188.9 | 36.4 | 116.3 | 436.8 | 516.7 | 516.7 | 269.2 |
+| `ss_cold` | 9.9 | 2.41 | 64.1 | 250.2 | 214.2 | 40.9 | 129.1 | 515.2 | 603.4 | 603.4 | 269.2 |
+| `ss_hot` | 10.2 | 1.49 | 57.2 | 251.1 | 237.1 | 46.0 | 146.6 | 544.3 | 645.0 | 645.0 | 269.2 |
+| `ff_cold` | 5.3 | 1.64 | 31.5 | 135.2 | 135.7 | 26.0 | 83.0 | 302.2 | 359.2 | 359.2 | 269.2 |
+| `ff_hot` | 5.3 | 0.93 | 35.6 | 173.0 | 148.7 | 28.1 | 94.0 | 355.1 | 421.0 | 421.0 | 269.2 |
