@@ -12,6 +12,13 @@ def netlist_command(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def show(text: str, report: str | None) -> None:
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    print(text, end="")
+
+
 def energy_command(arguments: argparse.Namespace) -> int:
     loads = {}
     for item in arguments.load:
@@ -25,10 +32,7 @@ def energy_command(arguments: argparse.Namespace) -> int:
     bench = energy.read_bench(Path(arguments.values), arguments.corner)
     ok, ratio = energy.judge(hand, bench)
     text = energy.report(rows, hand, bench, ratio, ok, arguments.run, arguments.vdd)
-    if arguments.report:
-        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.report).write_text(text)
-    print(text, end="")
+    show(text, arguments.report)
     return 0 if ok else 1
 
 
@@ -38,10 +42,7 @@ def captable_command(arguments: argparse.Namespace) -> int:
     except captable.CaptableError as error:
         print(f"lynx: {error}", file=sys.stderr)
         return 1
-    if arguments.report:
-        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.report).write_text(text)
-    print(text, end="")
+    show(text, arguments.report)
     return 0
 
 
@@ -58,10 +59,7 @@ def offsets_command(arguments: argparse.Namespace) -> int:
     except offsets.OffsetsError as error:
         print(f"lynx: {error}", file=sys.stderr)
         return 1
-    if arguments.report:
-        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.report).write_text(text)
-    print(text, end="")
+    show(text, arguments.report)
     return 0 if ok else 1
 
 

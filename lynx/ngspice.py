@@ -99,8 +99,8 @@ def read_raw(path: Path) -> RawRead:
     return raw
 
 
-def run(job: Job, build: Path = kit.BUILD, timeout: float = TIMEOUT) -> Run:
-    folder, env = kit.run_folder(job.name, build)
+def execute(job: Job, build: Path = kit.BUILD, timeout: float = TIMEOUT, kit_name: str = kit.KIT) -> tuple[Path, str]:
+    folder, env = kit.run_folder(job.name, build, kit_name)
     deck = folder / DECK
     raw = folder / RAW
     log = folder / LOG
@@ -135,12 +135,16 @@ def run(job: Job, build: Path = kit.BUILD, timeout: float = TIMEOUT) -> Run:
     check_log(done.stdout, log)
     if done.returncode != 0:
         raise SimulationError(f"{log}: ngspice exit {done.returncode}")
+    return folder, done.stdout
 
-    result = Run(job.name, folder, done.stdout)
+
+def run(job: Job, build: Path = kit.BUILD, timeout: float = TIMEOUT) -> Run:
+    folder, text = execute(job, build, timeout)
+    result = Run(job.name, folder, text)
     if job.raw:
-        result.raw = read_raw(raw)
+        result.raw = read_raw(folder / RAW)
     else:
-        result.measures = parse_measures(done.stdout, log)
+        result.measures = parse_measures(text, folder / LOG)
     return result
 
 

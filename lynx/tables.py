@@ -460,39 +460,9 @@ def read_raw(path: Path, points: int) -> dict[str, np.ndarray]:
 
 
 # ngspice.run reads its raw file one trace at a time, which for the 731 traces of a MOS deck holds 5 GB,
-# so the tables run ngspice here and read the raw file in one pass
+# so the tables read the raw file in one pass of their own
 def simulate(job: ngspice.Job, build: Path, kit_name: str = kit.KIT) -> tuple[Path, str]:
-    folder, env = kit.run_folder(job.name, build, kit_name)
-    deck = folder / ngspice.DECK
-    log = folder / ngspice.LOG
-
-    # stale results must never stand in for this run
-    (folder / ngspice.RAW).unlink(missing_ok=True)
-    log.unlink(missing_ok=True)
-    deck.write_text(job.deck)
-
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", "-r", ngspice.RAW, ngspice.DECK],
-            cwd=folder,
-            env=env,
-            stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            errors="replace",
-            timeout=ngspice.TIMEOUT,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise ngspice.SimulationError(f"{deck}: no result after {ngspice.TIMEOUT} s") from error
-    except FileNotFoundError as error:
-        raise ngspice.SimulationError(f"{deck}: ngspice not found on PATH") from error
-
-    log.write_text(done.stdout)
-    ngspice.check_log(done.stdout, log)
-    if done.returncode != 0:
-        raise ngspice.SimulationError(f"{log}: ngspice exit {done.returncode}")
-    return folder, done.stdout
+    return ngspice.execute(job, build, kit_name=kit_name)
 
 
 def vector(vectors: dict[str, np.ndarray], name: str, path: Path) -> np.ndarray:

@@ -351,36 +351,30 @@ def test_axis_of_one_value_takes_only_that_value(cases):
         npn.by_gm_ic(30, nx=2, vce=0.6)
 
 
-def test_full_grid_steps_meet_ngspice_off_grid_in_every_axis(tmp_path):
-    # Two lengths around the point with the full grid's bias steps. Below about 0.45 V of VGS the 25 mV VGS
-    # and 0.2 V VSB steps leave linear interpolation of ID several per cent off, so the point is in strong inversion.
+def check_full_grid_steps(vgs, folder):
     build_tables(
         devices=["sg13_lv_nmos", "sg13_lv_pmos", "npn13G2"],
         corners=["mos_tt", "hbt_typ"],
         temperatures=[27],
         lengths=[0.25, 0.3],
-        build_folder=tmp_path,
+        build_folder=folder,
         progress=io.StringIO(),
     )
-    mos = {"l_um": 0.27, "vgs": 0.7125, "vds": 0.625, "vsb": 0.1}
+    mos = {"l_um": 0.27, "vgs": vgs, "vds": 0.625, "vsb": 0.1}
     npn = {"nx": 1, "vbe": 0.8025, "vce": 0.95}
-    check_against_ngspice(tmp_path / "tables", mos, npn, tmp_path)
+    check_against_ngspice(folder / "tables", mos, npn, folder)
+
+
+def test_full_grid_steps_meet_ngspice_off_grid_in_every_axis(tmp_path):
+    # Two lengths around the point with the full grid's bias steps. Below about 0.45 V of VGS the 25 mV VGS
+    # and 0.2 V VSB steps leave linear interpolation of ID several per cent off, so the point is in strong inversion.
+    check_full_grid_steps(0.7125, tmp_path)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: linear interpolation of ID misses 2 % in moderate inversion")
 def test_full_grid_steps_meet_ngspice_in_moderate_inversion(tmp_path):
     # the same check as above at VGS 0.4125 V, where ID is still near exponential in VGS
-    build_tables(
-        devices=["sg13_lv_nmos", "sg13_lv_pmos", "npn13G2"],
-        corners=["mos_tt", "hbt_typ"],
-        temperatures=[27],
-        lengths=[0.25, 0.3],
-        build_folder=tmp_path,
-        progress=io.StringIO(),
-    )
-    mos = {"l_um": 0.27, "vgs": 0.4125, "vds": 0.625, "vsb": 0.1}
-    npn = {"nx": 1, "vbe": 0.8025, "vce": 0.95}
-    check_against_ngspice(tmp_path / "tables", mos, npn, tmp_path)
+    check_full_grid_steps(0.4125, tmp_path)
 
 
 def test_gm_id_by_hand_from_two_rows(cases):

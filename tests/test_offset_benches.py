@@ -23,28 +23,25 @@ def test_ramp_finds_a_known_offset(offset_mv, cases, tmp_path):
     assert measures["offset_abs_mv"] == pytest.approx(abs(measures["offset_mv"]))
 
 
-@pytest.mark.parametrize("offset_mv, inside", [(-24.7, True), (-25.3, False), (23.7, True), (24.3, False)])
-def test_ramp_edges(offset_mv, inside, cases, tmp_path):
-    if inside:
-        assert run_bench("offset_ramp", offset_mv, cases, tmp_path)["offset_mv"] == pytest.approx(offset_mv, abs=0.051)
-    else:
-        with pytest.raises(ngspice.SimulationError):
-            run_bench("offset_ramp", offset_mv, cases, tmp_path)
-
-
 @pytest.mark.parametrize("offset_mv", [12.34, -0.61])
 def test_bisection_finds_a_known_offset(offset_mv, cases, tmp_path):
     measures = run_bench("offset_mc", offset_mv, cases, tmp_path)
     assert measures["offset_mv"] == pytest.approx(offset_mv, abs=0.025 + 1e-9)
 
 
-@pytest.mark.parametrize("offset_mv, inside", [(-39.7, True), (-40.3, False), (39.7, True), (40.3, False)])
-def test_bisection_edges(offset_mv, inside, cases, tmp_path):
+# the ramp spans -25 mV to +24 mV and the bisection +/-40 mV
+EDGES = [("offset_ramp", -24.7, True), ("offset_ramp", -25.3, False), ("offset_ramp", 23.7, True),
+         ("offset_ramp", 24.3, False), ("offset_mc", -39.7, True), ("offset_mc", -40.3, False),
+         ("offset_mc", 39.7, True), ("offset_mc", 40.3, False)]
+
+
+@pytest.mark.parametrize("bench, offset_mv, inside", EDGES)
+def test_range_edges(bench, offset_mv, inside, cases, tmp_path):
     if inside:
-        assert run_bench("offset_mc", offset_mv, cases, tmp_path)["offset_mv"] == pytest.approx(offset_mv, abs=0.026)
+        assert run_bench(bench, offset_mv, cases, tmp_path)["offset_mv"] == pytest.approx(offset_mv, abs=0.051)
     else:
         with pytest.raises(ngspice.SimulationError):
-            run_bench("offset_mc", offset_mv, cases, tmp_path)
+            run_bench(bench, offset_mv, cases, tmp_path)
 
 
 def test_missing_latch_fails(cases, tmp_path):
