@@ -183,5 +183,9 @@ would be 131 CPU minutes, over the budget, so the secant start must come before 
 bench does.
 
 The whole CI run as it stands, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` on
-2026-12-22, took 2 min 45 s of wall time and 4.0 CPU minutes. It then held pytest, the
-layout with both LVS runs, and the ``delay`` and ``energy`` benches at seven corners.
+2026-12-22 at 18:53, took 41 min 51 s of wall time. It then held the tables, pytest, the
+layout with both LVS runs, the ``delay``, ``energy`` and ``offset_ramp`` benches at seven
+corners, ``offset_mc`` on 40 samples at seven corners, three planted faults, the
+capacitance table, the schematic ramp and the offset comparison. The other six cores of the
+machine were running ``make mc`` at the same time, so the figure may be a little high.
+The run before the offset benches took 2 min 45 s.

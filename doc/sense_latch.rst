@@ -368,6 +368,11 @@ latch pairs, whose mismatch the low integration gain of the first cut (0.93 to 2
 run P) hardly divides down. The row stays in ``signoff/pending`` with this figure until the
 sizer's design point meets it.
 
+Run L is ``make mc SAMPLES=200`` of 2026-12-22, ended 19:40, with 200 samples at every
+corner (``reports/offset_mc.md``). Its sigma runs from 6.42 mV at ``ss_cold`` to 9.42 mV at
+``ff_hot``, within 3 % of run M at every corner, and every mean lies within 0.16 mV of zero.
+16 of its 1400 runs ended on an undecided step.
+
 ``make offset-compare`` runs both benches on the same five mismatch samples at ``tt`` in CI.
 On 2026-12-22 the coarse ramp lay within 0.4 mV of the bisection and the refined ramp within
 0.07 mV, against limits of 1 mV and 0.2 mV.
