@@ -52,9 +52,11 @@ plots: tables
 
 gds: build/gds/sense_latch.gds
 
+# The kit's PCell library writes and deletes one fixed file in the temporary folder, so builds that run
+# side by side (the planted faults) each get a temporary folder of their own.
 build/gds/sense_latch.gds: $(wildcard layout/*.py) designs/sense_latch.toml
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_latch.py
+	mkdir -p build/gds build/tmp/gds
+	TMPDIR=$(CURDIR)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_latch.py
 
 signoff: netlists gds
 	$(BIN)/python -m lynx.verdict -- signoff run signoff/sense_latch.toml
