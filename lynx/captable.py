@@ -35,19 +35,9 @@ class Coupling:
 
 def logical_lines(path: Path) -> list[tuple[int, str]]:
     try:
-        text = path.read_text()
-    except FileNotFoundError as error:
-        raise CaptableError(f"extracted netlist missing: {path}") from error
-
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise CaptableError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append((number, line))
-    return lines
+        return energy.logical_lines(path)
+    except energy.EnergyError as error:
+        raise CaptableError(str(error)) from None
 
 
 def number(text: str, where: str) -> float:

@@ -36,12 +36,8 @@ def net(piece: str) -> str:
     return piece.split("__")[0]
 
 
-def read_netlist(path: Path) -> tuple[dict[str, float], dict[str, float]]:
-    """Wiring and device capacitance of every net, merged over its extracted pieces.
-
-    Device capacitance is taken at zero bias (gate with overlaps, drain and source junctions),
-    so it is an upper estimate.
-    """
+def logical_lines(path: Path) -> list[tuple[int, str]]:
+    """Lines of a SPICE netlist with their numbers, continuations joined and comments dropped."""
     try:
         text = path.read_text()
     except FileNotFoundError as error:
@@ -53,9 +49,18 @@ def read_netlist(path: Path) -> tuple[dict[str, float], dict[str, float]]:
             if not lines:
                 raise EnergyError(f"{path}:{number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line.strip() and not line.startswith("*"):
+        elif line.strip() and not line.lstrip().startswith("*"):
             lines.append((number, line))
+    return lines
 
+
+def read_netlist(path: Path) -> tuple[dict[str, float], dict[str, float]]:
+    """Wiring and device capacitance of every net, merged over its extracted pieces.
+
+    Device capacitance is taken at zero bias (gate with overlaps, drain and source junctions),
+    so it is an upper estimate.
+    """
+    lines = logical_lines(path)
     wiring, devices = defaultdict(float), defaultdict(float)
     subcircuits = 0
     for number, line in lines:
