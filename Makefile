@@ -24,7 +24,7 @@ export PYTHON_EXE
 
 .PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports rate test \
 	captable ramp-schematic offset-compare mc noise-check bench-size study-runs sizer-predictions \
-	structure-predictions size
+	structure-predictions size candidate candidate-runs candidate-report calibration input-load
 .DELETE_ON_ERROR:
 
 all: netlists tables gds signoff
@@ -50,13 +50,60 @@ tables: $(BIN)/lynx
 bench-tables: $(BIN)/lynx
 	$(BIN)/lynx tables --bench
 
-# CPU time of the latch models: the tables of every corner, then the first cut predicted 20 times
+# CPU time of the latch models: the tables of every corner, then the first cut predicted 20 times, then the
+# whole search with its acceptance runs
 bench-size: tables
 	$(BIN)/lynx size latch --predict designs/sense_latch.toml --bench 20
+	$(BIN)/lynx size latch --best --out build/sizer/bench/sense_latch.toml --accept-folder build/sizer/bench/accept \
+		--cores $(CORES) || test -f build/sizer/bench/sense_latch.toml
 
-# the sizer's search over every structure, with its best point in build/sizer whether or not it meets every row
-size: tables
-	$(BIN)/lynx size latch --best --out build/sizer/sense_latch.toml || test $$? -eq 1
+# The sizer's search over every structure and its acceptance runs. The point goes to build/sizer whether or
+# not it meets every row, where sign-off holds the committed candidate equal to it; the candidate's views are
+# rendered again beside it for the same comparison.
+CANDIDATE = designs/candidates/sense_latch.toml
+
+size: build/sizer/sense_latch.toml build/sizer/views/cells/sense_latch.spice
+
+build/sizer/sense_latch.toml: $(BIN)/lynx tables $(wildcard lynx/*.py) $(wildcard designs/sizer/*.toml) \
+		signoff/sense_latch.limits.toml
+	$(BIN)/lynx size latch --best --out $@ --accept-folder build/sizer/accept || test -f $@
+
+build/sizer/views/cells/sense_latch.spice: $(BIN)/lynx $(CANDIDATE)
+	$(BIN)/lynx netlist sense_latch --design $(CANDIDATE) --out build/sizer/views
+
+# the candidate from the sizer, with its views, written where they are committed
+candidate: $(BIN)/lynx tables
+	$(BIN)/lynx size latch --best --out $(CANDIDATE) --accept-folder build/sizer/accept || test -f $(CANDIDATE)
+
+# An attempt's point on the schematic at every corner, with stage 2's mismatch alone for the stage order,
+# outside CI; designs/studies/latch_attempt$(ATTEMPT).toml names the point.
+ATTEMPT ?= 1
+ATTEMPT_STUDY = designs/studies/latch_attempt$(ATTEMPT).toml
+ATTEMPT_RUN ?= the runs in build/study/latch_attempt$(ATTEMPT)
+
+candidate-runs: $(BIN)/lynx tables
+	$(BIN)/python -m lynx.latch_study run --study $(ATTEMPT_STUDY) --folder build/study/latch_attempt$(ATTEMPT) \
+		--cores $(CORES) --points candidate,candidate.stage2
+
+candidate-report: $(BIN)/lynx
+	$(BIN)/python -m lynx.latch_candidate --design designs/sizer/attempts/attempt$(ATTEMPT).toml --folder build/study/latch_attempt$(ATTEMPT) \
+		--run "$(ATTEMPT_RUN)" --out reports/sense_latch_candidate.md
+
+# input capacitance and kickback of a design point at every corner, for the preamp, outside CI
+LOAD_DESIGN ?= $(CANDIDATE)
+LOAD_REPORT ?= reports/input_load_candidate.md
+input-load: $(BIN)/lynx
+	$(BIN)/python -m lynx.input_load --design $(LOAD_DESIGN) --corners all --folder build/input_load \
+		--out $(LOAD_REPORT) --cores $(CORES)
+
+# the models' factors from the study runs and every attempt's runs, named by CALIBRATION_RUN
+CALIBRATION_RUN ?= the study runs in build/study
+ATTEMPT_STUDIES = $(wildcard designs/studies/latch_attempt*.toml)
+calibration: $(BIN)/lynx tables
+	$(BIN)/python -m lynx.latch_calibrate --run "$(CALIBRATION_RUN)" \
+		--study designs/studies/latch_models.toml build/study/latch_models \
+		--study designs/studies/latch_structures.toml build/study/latch_structures \
+		$(foreach study,$(ATTEMPT_STUDIES),--study $(study) build/study/$(basename $(notdir $(study))))
 
 # the study points of designs/studies/$(STUDY).toml on the schematic, outside CI
 study-runs: $(BIN)/lynx tables
@@ -85,7 +132,7 @@ build/gds/sense_latch.gds: $(wildcard layout/*.py) designs/sense_latch.toml
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(CURDIR)/build/tmp/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_latch.py
 
-signoff: netlists gds
+signoff: netlists gds size
 	$(BIN)/python -m lynx.verdict -- signoff run signoff/sense_latch.toml
 
 $(EXTRACTED): build/gds/sense_latch.gds cells/sense_latch.spice
@@ -141,7 +188,7 @@ klayout-lvs: $(BIN)/lynx gds
 	$(KLAYOUT_LVS)
 
 # the kit LVS and every configuration run, and pending is printed before a bad verdict fails the target
-test: netlists tables gds
+test: netlists tables gds size
 	$(BIN)/pytest -q -rxX tests
 	status=0; \
 	$(KLAYOUT_LVS) || status=1; \

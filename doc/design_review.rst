@@ -87,6 +87,94 @@ not built yet, the issue that will build it is named and the row stays in ``sign
        the worst one.
      - The preamp gain and prediction rows (preamp work, not yet built).
 
+Review of the sized sense latch
+-------------------------------
+
+The plan's review of the sizer's change lists R9 to R12. R11 (the preamp's base level sets the
+floor of the latch's common mode) and R12 (a search drawn to the weak tails that failed at
+``ff_hot``) are covered here. ``lynx size latch`` takes the common mode as a variable from
+0.87 V to 0.9 V, and it holds every point to the ``ck2`` rule and a reset rule at all seven
+corners and simulates the point it takes with the ``delay`` bench at ``ff_hot`` and ``ss_hot``
+(the sizing document, Search, and ``tests/test_latch_size.py``, where a point the models prefer
+to the first cut is refused by its delay runs). R9 (slice time) and R10 (ladder headroom) belong
+to the slice work and stay open with it.
+
+The structure the sizer chose (symmetric SR latch, one current-limited stage 1 tail, nmos
+stage 2 on ``ck2``, common mode near 0.88 V) was then given to one reviewer with the customer's
+requirements, a page describing the change, and the locked limits, and nothing else. The
+reviewer ran small ngspice decks of its own, one core, and reasoned the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The page sends to layout a point that its own models say misses delay (631 ps at
+       ``ss_cold``), energy (300 fJ), area (337 um2) and, with margins, offset (7.8 mV), after a
+       single search. A true sigma of exactly 5 mV reads above 5 mV in about 45 % of 40-sample
+       estimates.
+     - high
+     - The point stays a candidate. It is confirmed on the schematic, the models are corrected
+       from each confirmation, and the search runs again, three times in all, before any row is
+       called out of reach. The rows stay pending with the best figures.
+     - Attempts 1 to 3 in the sizing document, ``reports/sense_latch_candidate.md`` and the
+       ``sense_latch:`` and ``sizing:latch`` rows of ``signoff/pending``.
+   * - R19
+     - The ``ck2`` rule is evaluated at the seven corners of the specification, but the
+       reviewer's stage 1 deck built up 17 % less at ``mos_sf`` and 125 C (6.9 mV at ``ck2``)
+       than at ``ff_hot`` (8.2 mV), because the inverter chain to ``ck2`` does not track the
+       nmos integration.
+     - medium
+     - Not fixed. The device tables hold ``tt``, ``ss`` and ``ff`` only, so the sizer cannot
+       evaluate the rule at the crossings.
+     - The crossing runs, ``latch:crossings`` in ``signoff/pending``, which now names the
+       ``ck2`` rule at ``mos_sf`` and ``mos_fs``.
+   * - R20
+     - Through an assumed 2 kOhm and 30 fF source, the 17.5 um input pair moved the input
+       common mode from 0.883 V to 0.714 V during evaluation and to 1.135 V at reset, against
+       13 mV above the preamp's floor; seven latches share one preamp output.
+     - medium
+     - The latch's input capacitance and kickback charge at every corner go to the preamp's
+       part of the plan (the sense latch document, Preamp interface), and the preamp and the
+       ladder are sized for them.
+     - The slice bench with the preamp and seven latches (``slice:spec`` in
+       ``signoff/pending``).
+   * - R21
+     - Both stage 2 outputs fall together before they separate, so both pull-ups of the
+       symmetric SR latch conduct for a moment and a decision of the same sign as the last can
+       lift the output that is low. The candidate of attempt 2 lifted ``q`` to 0.146 V (12 % of
+       VDD) at ``ff_hot`` during its second low decision in the ``delay`` bench, and to 0.031 V
+       and 0.029 V at ``ss_cold`` and ``tt`` (that bench's decks rerun with ``q`` written out,
+       2026-12-23).
+     - medium
+     - Not fixed. The glitch stays below the threshold of the gates that follow, but it is
+       past the reviewer's 10 % bound at ``ff_hot``. Gating the pull-ups or going back to the
+       NAND latch costs about 80 ps at ``ss_hot`` on the first cut's sizes.
+     - A listed miss. No row measures it; the slice's encoder bench will see any bit that
+       flips.
+   * - R22
+     - The ``ck2`` delay comes from two inverters at the kit's minimum width of 0.15 um, whose
+       VT sigma is tens of millivolts, and any wiring on their nets after extraction lengthens
+       ``ck2`` and the delay row.
+     - low
+     - The clock devices carry their mismatch in every ``offset_mc`` sample, so the spread of
+       ``ck2`` is inside the offset sigma and the stage order count. Extraction is the next
+       step's.
+     - The 40-sample ``offset_mc`` and ``stage_order`` runs of each candidate, and the
+       extracted sign-off of the laid-out point.
+   * - R23
+     - The page gave the input pair as two 8.7 um units a side in six fingers, which is
+       17.4 um and cannot be shared among the four units of a cross-quad.
+     - low
+     - Each unit is 8.73 um in six fingers of 1.455 um, two units a side, 17.46 um in all.
+       The page was wrong, not the design point.
+     - LVS of the laid-out point, which compares every device's width and finger count.
+
 CI time budget
 --------------
 

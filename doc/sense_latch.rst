@@ -115,6 +115,125 @@ With the kit's AVT of 3.9 mV um, each side of the input pair (6 um by 0.5 um) gi
 offset target. The length was kept at 0.5 um for delay. This is the main trade the sizer
 has to revisit.
 
+Sizer's candidate
+-----------------
+
+``lynx size latch`` chooses the structure, the sizes and the input common mode, and its point
+is committed as ``designs/candidates/sense_latch.toml`` with its schematic and benches beside
+it. The signed-off views keep building from the first cut until the candidate is laid out. In
+CI the sizer runs again from the tables of the same run, and sign-off holds the committed
+candidate and its views equal to what it writes.
+
+The candidate of 2026-12-23 (attempt 3 in the Sizing document) is a symmetric SR latch after a
+pmos stage 2 on the inverse of ``ck2``, with one current-limited stage 1 tail and an input
+common mode of 0.876 V. On the schematic at the seven corners
+(``reports/sense_latch_candidate.md``) its offset sigma is 4.5 mV to 7.5 mV, its delay 419 ps
+to 678 ps and its energy 304 fJ to 381 fJ, so it misses the offset, delay and energy rows
+before extraction, and its predicted area of 345 um2 misses too. Attempt 2 (the same SR latch
+after an nmos stage 2 at 0.883 V) reached 4.4 mV to 5.3 mV, 449 ps to 708 ps and 282 fJ to
+354 fJ. Neither becomes the design point, and the rows stay open.
+
+Both candidates let stage 2 decide before stage 1 more often than the first cut. With only
+stage 2's mismatch on, at 0.1 mV either side of ``inn`` (``stage_order`` bench, 40 samples,
+2026-12-23), the samples in which stage 2 ended opposite to stage 1 were as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - ``ff_hot``, +0.1 mV
+     - ``ff_hot``, -0.1 mV
+     - ``ss_cold``, +0.1 mV
+     - ``ss_cold``, -0.1 mV
+   * - First cut
+     - 2
+     - 0
+     - 0
+     - 0
+   * - Attempt 2
+     - 7
+     - 13
+     - 2
+     - 1
+   * - Candidate (attempt 3)
+     - 5
+     - 7
+     - 0
+     - 4
+
+So the candidate does not keep the first cut's count, which the plan asks for. The ``ck2``
+rule passed for both (0.10 or less at every corner) because it is taken at the 5 mV overdrive,
+where stage 1 has built up far more than at 0.1 mV, so it does not guard the order near the
+trip point. The noise bench also found one cycle in 103 at ``tt_cold`` and ``ss_cold`` in which
+``q`` had not decided by the end of the 2.5 ns clock (``q - qb`` at 5 % of VDD at about
+0.28 mV of input), so the candidate gave no noise figure there. Both misses are for the next
+attempt: the ``ck2`` rule at the noise level of the input, and a resolution-time rule.
+
+Preamp interface
+----------------
+
+The preamp must hold the latch inputs at the candidate's common mode of 0.876 V, 6 mV above
+its floor of about 0.87 V (design review R11), and drive the load below. The figures are from
+``make input-load`` on the candidate's schematic (``reports/input_load_candidate.md``,
+2026-12-23): the capacitance that a 2 mV step of one input sees within 150 ps late in the reset
+phase and after the decision, and the charge each input source delivers from the clock's
+rising edge to its falling edge at 5 mV of overdrive. The charge returns during reset, so the
+net charge over a cycle is under 0.05 fC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Reset (fF)
+     - Decided (fF)
+     - Charge per decision (fC)
+     - Differential charge, peak (fC)
+   * - tt
+     - 20.0
+     - 85.8
+     - 46.3
+     - 0.49
+   * - tt_cold
+     - 20.0
+     - 87.5
+     - 44.8
+     - 0.55
+   * - tt_hot
+     - 20.3
+     - 83.0
+     - 49.2
+     - 0.43
+   * - ss_cold
+     - 19.6
+     - 84.2
+     - 39.8
+     - 0.55
+   * - ss_hot
+     - 20.1
+     - 79.7
+     - 44.1
+     - 0.43
+   * - ff_cold
+     - 20.3
+     - 91.1
+     - 50.1
+     - 0.55
+   * - ff_hot
+     - 20.5
+     - 86.4
+     - 54.6
+     - 0.45
+
+Each input draws about 40 fC to 55 fC in every decision, mostly common mode, and seven latches
+share each preamp output in the slice. The first cut presents 8.5 fF to 8.9 fF in reset and
+36 fF to 40 fF once decided, and draws 18 fC to 25 fC (``reports/input_load_first_cut.md``). The
+reset figure was checked at ``tt`` against the gate capacitance summed from the device tables
+with the floating tail in series (10.1 fF against 8.6 fF measured for the first cut, in
+``tests/test_input_load.py``). The bench drives the inputs from ideal sources, so the preamp's
+output impedance and the common-mode dip it causes (design review R20) are for the slice bench.
+
 Layout
 ------
 

@@ -290,25 +290,31 @@ were as follows.
      - Extracted first cut, 7 corners
      - Where it misses
    * - Offset sigma
-     - 0.65 to 1.05
-     - 0.78 to 1.16
-     - low at ``tt`` and ``ss_hot`` for every point
+     - 0.57 to 0.88
+     - 0.73 to 0.96
+     - low everywhere, least at ``tt`` and ``ss_hot``
    * - Delay
      - 0.67 to 0.93
-     - 0.85 to 1.24
+     - 0.85 to 1.25
      - always low, worst for the long latch pairs
    * - Energy
-     - 0.73 to 1.02
-     - 1.00 to 1.17
+     - 0.73 to 1.01
+     - 0.99 to 1.16
      - low at ``ff_hot``
    * - Noise, input pair
-     - 0.87 to 2.40
-     - 0.82 to 1.13
+     - 0.85 to 2.32
+     - 0.80 to 1.09
      - high at ``ff_hot``
 
-The offset model is close at ``ff_hot`` (0.96 to 1.05) and low elsewhere. One group at a time,
+These are the physical models alone, after two changes made for the search: the latch nmos
+threshold is read 0.6 V above its body (the ``b`` nodes sit near VDD - VTn when it turns on, and
+the tables stop at 0.6 V of VSB), and the tail node is found on a grid of 120 steps in two table
+lookups instead of by ``brentq``, which changed no figure by more than 0.01 % and made a
+prediction a third faster. The body effect raised VTn by 17 % to 26 %, most at ``ff_hot``, so
+the offset model, which was close at ``ff_hot`` and low elsewhere (0.65 to 1.05 before), is now
+low by a similar factor at every corner, which a single factor can correct. One group at a time,
 the input pair's share is predicted at 0.81 to 0.85 of the simulated one and the latch nmos at
-0.90 to 1.43, while the latch pmos is predicted 1.5 to 1.9 times too high, and the precharge
+0.77 to 1.14, while the latch pmos is predicted 1.4 to 1.7 times too high, and the precharge
 devices (1.1 mV to 1.9 mV simulated) and stage 2 (0.3 mV to 0.5 mV) are missing or far too
 small. The groups also do not add. The root sum of squares of the six single-group sets is
 7.5 mV to 8.8 mV, against 9.4 mV to 11.3 mV with every group on, so the terms interact (one
@@ -397,8 +403,10 @@ of 8.5 mV to 9.9 mV is within two standard errors of the first cut's. The split 
 2 and symmetric latch together gave 6.5 mV to 7.3 mV, 454 ps to 684 ps and 266 fJ to 300 fJ.
 
 The models moved offset and delay the right way for every change the runs resolve, and noise
-for all but the pmos stage 2 at ``ff_hot``. The delay model holds the pmos stage 2 points at
-0.81 to 1.06, closer than the nmos ones, but it puts the cost of the pmos stage 2 alone at 47 ps
+for all but the pmos stage 2 at ``ff_hot``. These figures are from the physical models before the
+latch nmos threshold took the body effect; ``reports/latch_structures.md`` was written again
+with it. The delay model holds the pmos stage 2 points at 0.81 to 1.08, closer than the nmos
+ones, but it puts the cost of the pmos stage 2 alone at 47 ps
 to 172 ps against 20 ps to 44 ps simulated. Energy rose by 19 fJ to 21 fJ with the split tail,
 and the model predicted a fall at ``tt`` for both split points with an nmos stage 2 and at
 ``ff_hot`` for the one with the symmetric latch. The strong
@@ -411,36 +419,137 @@ Search
 ~~~~~~
 
 ``lynx size latch`` (``lynx/latch_size.py``) reads the limits of the sense latch's rows from the
-specification, the margins from ``designs/sizer/latch_margins.toml`` and the sizes of every role it
-does not vary from ``designs/sizer/latch_seed.toml``. A predicted figure times its extraction,
-model and sample margins must meet the row's limit. Each margin names the run it was measured
-in: extraction over schematic for the first cut (1.19 for delay and 1.21 for energy, none for
-offset and noise, which extraction lowered), simulated over predicted at its worst over both
-studies above (1.54 for offset and delay, 1.41 for energy, 1.19 for noise), and 1.25 on offset
-for the two standard errors of a 40-sample sigma. The systematic offset is set by the layout's
-symmetry and is not predicted.
+specification, the margins from ``designs/sizer/latch_margins.toml``, the factors of the models
+from ``designs/sizer/latch_calibration.toml`` and the sizes of every role it does not vary from
+``designs/sizer/latch_seed.toml``. A predicted figure times its extraction, model and sample
+margins must meet the row's limit. Each margin names the run it was measured in: extraction over
+schematic for the first cut (1.19 for delay and 1.21 for energy, none for offset and noise, which
+extraction lowered), the calibration's own margin for offset, delay and energy (1.22, 1.20 and
+1.15 in the committed file), 1.19 for noise from the study runs, and 1.25 on offset for the two
+standard errors of a 40-sample sigma. The systematic offset is set by the layout's symmetry and
+is not predicted.
 
-For each of the eight structures, scipy's ``differential_evolution`` varies the input pair's
-unit width and length, both latch pairs' widths and lengths, the tail, the stage 1 precharge,
-the late tail of a split, and one scale each for the clock buffer, stage 2 and the SR latch. It
-minimises the largest share of its limit that any row takes at ``ff_hot``, ``ss_hot`` and
-``ss_cold``, so that a score under 1 means every row is met. Differential evolution was chosen
-because that score has corners wherever the binding row changes and the structures' models
-are not smooth in every size, and it needs no gradient. Its seed and population are fixed, so
-the same tables give the same point (``tests/test_latch_size.py``). The best point of each
-structure is then predicted at all seven corners. When none scores under 1, the command names
-the binding row and exits 1, and ``--best`` writes the best point, marked in its ``[sizer]``
-table as missing those rows.
+The variables are the input pair's unit width and length, both stage 1 latch pairs' widths and
+lengths, the stage 1 tail's width and length (a long tail is the current-limited tail), the stage 1
+precharge, the late tail of a split, one scale each for the clock buffer, stage 2 and the SR
+latch, a scale on the inverters between ``ck1`` and stage 2's clock (the ``ck2`` delay), and
+the input common mode from 0.87 V, the preamp's floor in design review R11, to 0.9 V. The common
+mode is written into the design point (``[design] common_mode``), and every bench takes it
+from there.
 
-``make size`` on 2026-12-23 (about 6 CPU minutes for the search, tables of that day) gave scores of 2.10 and 4.49
-for the NAND latch with an nmos and a pmos stage 2 and one tail, 2.22 and 4.72 with a split tail,
-1.82 and 3.95 for the symmetric latch with one tail, and 1.94 and 4.15 with a split tail. The
-best, the symmetric latch with one tail and an nmos stage 2, is predicted at 4.55 mV of offset
-sigma (ff_hot), 497 ps (ss_cold), 260 fJ (ff_hot), 0.31 mV of noise and 310 um2. With the margins
-that is 8.76 mV, 912 ps and 444 fJ, so delay binds, and offset, energy and area also miss. No
-point is a candidate yet. The models' errors set most of the margins, so the next step is to
-correct the models where they miss before the search is run again.
+The score is the largest share of its limit that any row takes at ``ff_hot``, ``ss_hot`` and
+``ss_cold``, so that a score under 1 means every row is met. Two rules count as rows whose limit
+is 1, and each unit by which one is broken adds ten to the score, so the search keeps to them
+however far the rows are from their limits:
 
-``make bench-size`` loads the tables of the seven corners and predicts the first cut 20 times.
-On 2026-12-23, on 8 idle cores, the tables loaded in 3.0 CPU s and each prediction at seven
-corners took 291 ms.
+- The ``ck2`` rule. Stage 1's difference at the 5 mV overdrive when stage 2's clock crosses mid
+  supply must be at least ten times stage 2's own offset sigma. It uses the physical
+  integration time and time constant, because the calibrated ones also carry the swing to the
+  rail and stage 2's own time.
+- The reset rule. Four half-swing times, C VDD / (2 I_eff), of the slowest precharge device of
+  either stage must fit in the 0.95 ns low phase of the benches' 2 ns clock. It was added after
+  attempt 1 below.
+
+scipy's ``differential_evolution`` searches each of the eight structures (population 4 per
+variable, 10 generations), then the best two again from their own best points (population 8,
+30 generations). Differential evolution was chosen because the score has corners wherever the
+binding row changes and the structures' models are not smooth in every size, and it needs no
+gradient. Its seed and population are fixed, so the same tables give the same point, and the
+structures run side by side in processes with the same result (``tests/test_latch_size.py``).
+Each structure's best point is predicted at all seven corners, where both rules are checked
+again.
+
+The points are then taken in order of score. Each is simulated with the ``delay`` bench at
+``ff_hot`` and ``ss_hot`` on its schematic (``lynx/latch_accept.py``). A point is refused where
+the bench gives no delay (``q`` stuck or wrong), or where the delay it gives is above the
+prediction times the model's delay margin, because the models do not hold there. The next
+structure's point is then tried. The runs, and each refusal with its reason, are written into
+the design point's ``[sizer]`` table. A test takes the first cut and a point the models prefer to
+it (a 1 um tail in one finger, ``ck1b_n`` of 1 um and ``ck2_p`` of 0.3 um) whose ``q`` stays low
+at ``ff_hot``, and the sizer takes the first cut. When no point scores under 1, the command names
+the binding row and exits 1, and ``--best`` writes the best accepted point, marked as missing
+those rows.
+
+Calibration
+~~~~~~~~~~~
+
+The physical models miss by factors that are alike over the study points (the table above), so
+``python -m lynx.latch_calibrate`` (``make calibration``) fits factors on their parts to every
+schematic study run: one factor each on stage 1's integration and regeneration times, a quarter
+of stage 2's modelled time (a free fit takes it to zero, which would let the search shrink stage
+2 at no cost), one variance factor each on the input pair, the stage 1 latch pairs together and
+stage 2, and one factor each on the switching energy outside the clock buffer, the clock buffer
+and the crowbar charge. The offset and energy factors are fitted on the calibrated times. The
+noise keeps the physical integration window. A test fits model figures made with known factors
+and gets them back. The greatest simulated over predicted figure after the fit is the model's
+margin.
+
+The committed fit (40 cases, the two studies at three corners and attempt 2 at seven) gives an
+integration factor of 2.44, a regeneration factor of 2.09 and input-pair variance 3.58 times the
+physical one, and predicted over simulated of 0.82 to 1.16 for offset, 0.83 to 1.14 for delay and
+0.87 to 1.08 for energy. The fit before attempt 2 was added (33 cases) gave 0.81 to 1.14, 0.92 to
+1.12 and 0.90 to 1.07. Attempt 1's runs are left out, because that point never reset.
+
+Attempts
+~~~~~~~~
+
+Each attempt is a search, its point confirmed on the schematic at all seven corners with every
+bench and 40 mismatch samples (``make candidate-runs ATTEMPT=N``, study
+``designs/studies/latch_attemptN.toml``, the point in ``designs/sizer/attempts``), and the
+models corrected from what the runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 22 40
+
+   * - Attempt
+     - Point and models
+     - Schematic, worst corner
+     - What it showed
+   * - 1
+     - Symmetric SR latch, one tail, nmos stage 2, common mode 0.883 V, 0.33 um precharge on
+       19 fF nodes. First calibration, no reset rule. Predicted 5.1 mV, 600 ps, 295 fJ, score 1.59.
+     - No delay at any corner, 8.3 mV, 381 fJ
+     - Stage 1 never reset in the low phase (``s1_xn`` back at 1.1 V after 0.9 ns), so every
+       decision followed the last. The reset rule was added. Its figures measure no working
+       latch and are left out of the calibration.
+   * - 2
+     - The same structure, common mode 0.883 V, input pair 17.5 um by 0.45 um a side, tail
+       2.15 um by 0.31 um, 1.1 um precharge. Predicted 3.9 to 5.0 mV, 348 to 631 ps, 295 to
+       300 fJ, score 1.62.
+     - 5.34 mV (``ff_hot``), 708 ps (``ss_hot``), 354 fJ (``ff_hot``), 0.05 mV systematic
+     - The best figures so far on every row. Offset predicted at 0.88 to 0.95, delay at 0.77
+       to 0.89 (low at the ``ff`` corners), energy at 0.84 to 1.05. Its runs were added to the
+       calibration.
+   * - 3
+     - Refit with attempt 2. The search's three best points (nmos stage 2) were refused,
+       their ``ff_hot`` delays 1.5 to 1.9 times the prediction, and the symmetric SR latch with a
+       pmos stage 2 was taken, score 2.06.
+     - 7.50 mV (``ff_hot``), 678 ps (``ss_hot``), 381 fJ (``ff_hot``), 0.45 mV systematic
+     - Offset predicted at 0.90 to 1.02, delay at 0.82 to 1.11, energy at 0.89 to 1.10. The
+       pmos stage 2 costs offset and energy against attempt 2 for 30 ps. This is the committed
+       candidate.
+
+No point of any structure meets every row, in any attempt. With the models of attempt 3 the best
+score of the eight structures is 1.70, and the best schematic figures of the three attempts are
+5.34 mV of offset sigma, 678 ps and 354 fJ at their worst corners, before extraction, which
+added 17 % to 22 % to the first cut's delay and energy. The rows move against each other along
+one trade. The input pair and latch nmos that bring the offset near 5 mV load the ``b`` and
+``x`` nodes (about 19 fF on each ``b`` node in the models of attempt 2), which the precharge
+must recharge in every cycle, so energy rises as the offset falls, and the current that would
+recover the delay costs energy again. The offset, delay, energy and area rows and ``sizing:latch``
+stay pending with these figures. Both later candidates also let stage 2 decide before stage 1
+in more mismatch samples than the first cut (5 and 7 of 40 at ``ff_hot`` for the candidate,
+against 2 and 0), and the candidate left one noise-bench decision unresolved at ``tt_cold`` and
+at ``ss_cold`` (the sense latch document, Sizer's candidate). The next steps are the calibration
+with attempt 3's runs, a delay model that holds at the ``ff`` corners, where the three refused
+points of attempt 3 ran 1.5 to 1.9 times slower than predicted, the ``ck2`` rule taken at the
+input's noise level rather than at 5 mV, and a rule on resolution time.
+
+``make bench-size`` loads the tables of the seven corners, predicts the first cut 20 times, and
+runs the whole search with its acceptance runs. On 2026-12-23, on 8 idle cores, the tables
+loaded in 3.0 CPU s and each prediction at seven corners took 291 ms. Finding the tail node on
+a grid later took a prediction at three corners from 52 ms to 34 ms. The search with its
+acceptance runs (``make size`` of 2026-12-23 12:40, the committed candidate) took 248 s of wall
+time and 11.9 CPU minutes on 8 cores, most of it in the longer search of the best two
+structures, which run one to a core. CI runs it once in ``make test``.

@@ -1,13 +1,23 @@
 import argparse
+import os
+import resource
 import sys
+import time
 from pathlib import Path
 
-from lynx import (__version__, captable, energy, kit, latch_design, latch_model, latch_size, lookup, netlist,
-                  ngspice, noise, noise_bench, noise_check, offsets, predict, rate, tables)
+from lynx import (__version__, captable, energy, kit, latch_calibrate, latch_design, latch_model, latch_size, lookup,
+                  netlist, ngspice, noise, noise_bench, noise_check, offsets, predict, rate, tables)
 
 
 def netlist_command(arguments: argparse.Namespace) -> int:
     out = Path(arguments.out) if arguments.out else None
+    if arguments.design:
+        # a point other than the cell's own, whose views go beside it unless --out says otherwise
+        source = Path(arguments.design)
+        folder = out or source.parent
+        for path in netlist.write_point(netlist.load_design(source), source, arguments.cell, folder):
+            print((folder / path).as_posix())
+        return 0
     for path in netlist.write(arguments.cell, Path(arguments.root), out=out):
         print(path.as_posix())
     return 0
@@ -97,23 +107,32 @@ def size_command(arguments: argparse.Namespace) -> int:
             for line in latch_model.bench(point, Path(arguments.tables), arguments.bench, wiring):
                 print(line)
             return 0
-        predictions = latch_model.predict(point, lookup.Tables(arguments.tables), wiring=wiring)
-    except lookup.TableError as error:
+        calibration = None if arguments.physical else latch_calibrate.load(Path(arguments.calibration))[0]
+        predictions = latch_model.predict(point, lookup.Tables(arguments.tables), wiring=wiring,
+                                          calibration=calibration)
+    except (lookup.TableError, latch_calibrate.CalibrationError) as error:
         raise latch_model.ModelError(str(error)) from None
-    show(latch_model.report(predictions, arguments.predict, arguments.netlist), arguments.report)
+    show(latch_model.report(predictions, arguments.predict, arguments.netlist,
+                             calibration and f"{arguments.calibration} ({calibration.run})"), arguments.report)
     return 0
 
 
 def search_command(arguments: argparse.Namespace) -> int:
     out = Path(arguments.out)
     kit.clear_output(out)
+    start = time.monotonic()
     try:
         result = latch_size.run(Path(arguments.tables), Path(arguments.limits), Path(arguments.margins),
-                                Path(arguments.seed))
-    except (latch_size.SizeError, lookup.TableError, latch_design.LatchDesignError) as error:
+                                Path(arguments.seed), calibration_path=Path(arguments.calibration),
+                                accept_folder=Path(arguments.accept_folder), cores=arguments.cores)
+    except (latch_size.SizeError, lookup.TableError, latch_design.LatchDesignError,
+            latch_calibrate.CalibrationError) as error:
         raise latch_model.ModelError(str(error)) from None
     for line in latch_size.summary(result):
         print(line)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"search and acceptance runs: {time.monotonic() - start:.0f} s wall, "
+          f"{sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.1f} CPU min, {arguments.cores} cores")
     if not result.meets and not arguments.best:
         print(f"lynx: no point meets every row with its margins; {result.binding} binds, so nothing is written "
               f"(--best writes the best point found, marked as missing it)", file=sys.stderr)
@@ -122,6 +141,10 @@ def search_command(arguments: argparse.Namespace) -> int:
     title = "Sense latch design point, written by lynx size latch; run it again rather than edit this file"
     latch_design.write(built, out, title)
     print(out.as_posix())
+
+    # the schematic and benches of the point go beside it
+    for path in netlist.write_point(built, out, built["design"]["cell"], out.parent):
+        print((out.parent / path).as_posix())
     return 0 if result.meets else 1
 
 
@@ -163,6 +186,7 @@ def parser() -> argparse.ArgumentParser:
     views.add_argument("cell", help="cell name, read from designs/CELL.toml")
     views.add_argument("--root", default=".", help="project root (default: the current folder)")
     views.add_argument("--out", help="folder for the views (default: the project root, where they are committed)")
+    views.add_argument("--design", help="render this design point of the cell instead, its views beside it")
     views.set_defaults(handler=netlist_command)
 
     check = commands.add_parser("energy", help="compare the energy bench with C VDD squared over the switching nodes")
@@ -235,6 +259,12 @@ def parser() -> argparse.ArgumentParser:
     size.add_argument("--limits", default=str(latch_size.LIMITS), help="the specification's limits")
     size.add_argument("--margins", default=str(latch_size.MARGINS), help="measured margins of each figure")
     size.add_argument("--seed", default=str(latch_size.SEED), help="sizes of the roles the search does not vary")
+    size.add_argument("--calibration", default=str(latch_size.CALIBRATION), help="factors on the models' parts")
+    size.add_argument("--physical", action="store_true", help="predict with the physical models alone, uncalibrated")
+    size.add_argument("--accept-folder", default=str(latch_size.ACCEPT_FOLDER),
+                      help="run folders of the acceptance runs")
+    size.add_argument("--cores", type=int, default=os.cpu_count() or 1,
+                      help="structures searched side by side (default: one per core)")
     size.add_argument("--bench", type=int, metavar="N", help="print the time to load the tables and to predict "
                       "the design point N times, in place of the report")
     size.set_defaults(handler=size_command)

@@ -17,9 +17,13 @@ MIN_LENGTH = 0.13
 MIN_FINGER_WIDTH = 0.15
 TOLERANCE = 1e-9
 
+# input common mode of the benches where a design point names none, and the range a point may name, in V
+COMMON_MODE = 0.9
+COMMON_MODE_RANGE = (0.5, 1.1)
+
 # keys of each table
 TOP_KEYS = ("design", "names", "mirror", "energy", "sizer", "device")
-DESIGN_KEYS = ("cell", "ports", "method", "tool", "tables", "note")
+DESIGN_KEYS = ("cell", "ports", "method", "tool", "tables", "note", "common_mode")
 TEXT_KEYS = ("method", "tool", "tables", "note")
 MIRROR_KEYS = ("pairs", "self")
 ENERGY_KEYS = ("charges",)
@@ -138,6 +142,7 @@ def check(design: dict, path: Path | str) -> None:
     for key in TEXT_KEYS:
         if key in header and not isinstance(header[key], str):
             raise DesignError(f"{path}: [design] {key} must be text")
+    common_mode(design, path)
     ports = header["ports"]
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
         raise DesignError(f"{path}: ports must be a list of net names")
@@ -171,6 +176,16 @@ def check(design: dict, path: Path | str) -> None:
             raise DesignError(f"{path}: [names] {name} must be a net name, not {net!r}")
         if net not in used:
             raise DesignError(f"{path}: [names] {name} is net {net}, which no device reaches")
+
+
+def common_mode(design: dict, path: Path | str = "design point") -> float:
+    """The input common mode of the benches, in V."""
+    value = design.get("design", {}).get("common_mode", COMMON_MODE)
+    low, high = COMMON_MODE_RANGE
+    if isinstance(value, bool) or not isinstance(value, Real) or not low <= value <= high:
+        raise DesignError(f"{path}: [design] common_mode must be a voltage from {low:g} V to {high:g} V, "
+                          f"not {value!r}")
+    return float(value)
 
 
 def read(path: Path | str) -> dict:

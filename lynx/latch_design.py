@@ -234,10 +234,14 @@ def tables(structure: dict) -> dict:
     return {"names": names, "mirror": {"pairs": pairs, "self": self_nets}, "energy": {"charges": charges}}
 
 
-def point(sizes: dict[str, Size], structure: dict, method: str, note: str, tables_used: str = "none") -> dict:
+def point(sizes: dict[str, Size], structure: dict, method: str, note: str, tables_used: str = "none",
+          common_mode: float | None = None) -> dict:
+    header = {"cell": CELL, "ports": list(PORTS), "method": method, "tool": "lynx 0.1.0", "tables": tables_used,
+              "note": note}
+    if common_mode is not None:
+        header["common_mode"] = round(common_mode, 4)
     built = {
-        "design": {"cell": CELL, "ports": list(PORTS), "method": method, "tool": "lynx 0.1.0", "tables": tables_used,
-                   "note": note},
+        "design": header,
         **tables(structure),
         "device": devices(sizes, structure),
     }

@@ -7,10 +7,10 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from scipy.optimize import brentq
+import numpy as np
 
 from lynx import design, energy, kit, latch_design, lookup, numbers, textfile
-from lynx.predict import COMMON_MODE, CORNERS, LOADS, OVERDRIVE, VDD
+from lynx.predict import CORNERS, LOADS, OVERDRIVE, VDD
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -50,6 +50,9 @@ ROWS = {
 # groups whose mismatch the offset model refers to the input
 OFFSET_GROUPS = ("input", "latch_n", "latch_p", "precharge", "stage2", "sr")
 
+# parts of the energy model: switching outside the clock buffer, the clock buffer, and the crowbar charge
+ENERGY_PARTS = ("switching", "clock", "crowbar")
+
 # devices the delay model drives by name
 ROLES = {
     "s1_tail": "nmos",
@@ -66,6 +69,21 @@ ROLES = {
     "s3_q_n_in": "nmos",
 }
 SUPPLIES = ("vdd", "vss")
+
+# The inner latch pair turns on once its sources (the b nodes) have fallen by its threshold from vdd, so
+# it sits about 0.8 V above its body; the tables stop at 0.6 V of VSB.
+INNER_VSB = 0.6
+
+# steps of the grid on which a tail node is found
+NODE_STEPS = 120
+
+# Every precharged node must settle within the low phase of the benches' 2 ns clock (high for 0.95 ns,
+# 50 ps edges), which four half-swing times of its precharge device take as about 1 % of vdd.
+CLOCK_LOW = 0.95e-9
+RESET_STEPS = 4
+
+# stage 2 must see ten times its own offset sigma from stage 1 when its clock rises
+CK2_RULE = 10.0
 
 # Area. A device's footprint is its gate stack plus contacted diffusion along the length and the
 # poly end caps across the width, from the kit's contact (0.16 um), contact-to-gate (0.11 um) and
@@ -158,7 +176,12 @@ def from_design(point: dict, path: Path | str) -> dict:
     charges = point.get("energy", {}).get("charges")
     if not charges:
         raise ModelError(f"{path}: no [energy] charges table")
-    return {"devices": devices, "groups": dict(groups), "charges": charges, "path": str(path), "structure": structure}
+    try:
+        common_mode = design.common_mode(point, path)
+    except design.DesignError as error:
+        raise ModelError(str(error)) from None
+    return {"devices": devices, "groups": dict(groups), "charges": charges, "path": str(path), "structure": structure,
+            "common_mode": common_mode}
 
 
 def sides(devices: dict, names: list[str], pin: str) -> list[list[str]]:
@@ -223,19 +246,28 @@ def split(corner: Corner, point: dict, pair_sides: list[list[str]], tail: str, g
     unit = devices[pair_sides[0][0]]
     kind = unit["kind"]
     width = side_width(point, pair_sides[0])
+    tail_device = devices[tail]
 
-    def side_current(node: float) -> float:
-        return width * corner.value(kind, "id", unit["l"], gate - node, VDD - node, node)
-
-    def balance(node: float) -> float:
-        return corner.device(devices[tail], "id", VDD, node) - 2 * side_current(node)
-
+    # the balance on a fine grid of the tail node in two lookups, then linear between the two points
+    # that bracket it
     top = min(0.6, gate - 0.05)
-    if not balance(0.0) < 0 < balance(top):
+    nodes = np.linspace(0.0, top, NODE_STEPS + 1)
+    count = len(nodes)
+    sides = width * corner.tables[kind].evaluate("id", {"l_um": [unit["l"]] * count, "vgs": gate - nodes,
+                                                       "vds": VDD - nodes, "vsb": nodes})
+    tails = tail_device["w"] * corner.tables[tail_device["kind"]].evaluate(
+        "id", {"l_um": [tail_device["l"]] * count, "vgs": [VDD] * count, "vds": nodes, "vsb": [0.0] * count})
+    balance = tails - 2 * sides
+    if not np.all(np.isfinite(balance)):
+        raise ModelError(f"{point['path']}: {corner.name}: the tables give no current for {tail} or the pair "
+                         f"at a {gate:g} V gate")
+    if not balance[0] < 0 < balance[-1]:
         raise BiasError(f"{point['path']}: {corner.name}: no tail voltage between 0 and {top:g} V balances "
                          f"{tail} against the pair at a {gate:g} V gate")
-    node = brentq(balance, 0.0, top, xtol=1e-7)
-    current = side_current(node)
+    index = int(np.argmax(balance > 0))
+    low, high = balance[index - 1], balance[index]
+    node = nodes[index - 1] + (nodes[index] - nodes[index - 1]) * (-low) / (high - low)
+    current = width * corner.value(kind, "id", unit["l"], gate - node, VDD - node, node)
     gm = width * corner.value(kind, "gm", unit["l"], gate - node, VDD - node, node)
     return {"node": node, "current": current, "gm": gm, "gm_id": gm / current}
 
@@ -312,6 +344,18 @@ def gm_id_of(corner: Corner, device: dict, vgs: float, vds: float) -> float:
                                                                                     vgs, vds)
 
 
+@dataclass(frozen=True)
+class Calibration:
+    """Factors on the models' parts, fitted to schematic runs: delay parts as times, the offset groups
+    as variances, and the energy parts. The physical models alone are the factors of 1."""
+    integration: float = 1.0
+    regeneration: float = 1.0
+    stage2: float = 1.0
+    offset: dict = field(default_factory=lambda: {group: 1.0 for group in OFFSET_GROUPS})
+    energy: dict = field(default_factory=lambda: {part: 1.0 for part in ENERGY_PARTS})
+    run: str = "none, the physical models alone"
+
+
 @dataclass
 class Prediction:
     corner: str
@@ -332,7 +376,7 @@ def stage(corner: Corner, point: dict, prefix: str, tail: str, gate: float, caps
     inputs = stage2_inputs(point) if prefix == "s2" else pair(point, "input", "g")
     inner, outer = (latch_n, latch_p) if devices[inputs[0][0]]["kind"] == "nmos" else (latch_p, latch_n)
     bias = split(corner, point, inputs, tail, gate)
-    threshold_inner = corner.value(inner["kind"], "vt", inner["l"], VDD / 2, VDD / 2)
+    threshold_inner = corner.value(inner["kind"], "vt", inner["l"], VDD / 2, VDD / 2, INNER_VSB)
     threshold_outer = corner.value(outer["kind"], "vt", outer["l"], VDD / 2, VDD / 2)
     cb = caps[inner["pins"]["s"]]
     cx = caps[inner["pins"]["d"]]
@@ -384,14 +428,18 @@ def sr_edges(corner: Corner, devices: dict, structure: dict, caps: dict) -> tupl
     return rise, fall
 
 
-def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None = None) -> Prediction:
+def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None = None,
+                   calibration: Calibration | None = None) -> Prediction:
+    calibration = calibration or Calibration()
     devices = point["devices"]
     caps = node_capacitance(corner, point, wiring)
     result = Prediction(corner.name)
 
     # stage 1 and the clock buffer
-    one = stage(corner, point, "s1", "s1_tail", COMMON_MODE, caps)
-    regeneration = one["tau"] * max(0.0, math.log(VDD / (2 * one["gain"] * OVERDRIVE)))
+    one = stage(corner, point, "s1", "s1_tail", point["common_mode"], caps)
+    integration = calibration.integration * one["integration"]
+    tau = calibration.regeneration * one["tau"]
+    regeneration = tau * max(0.0, math.log(VDD / (2 * one["gain"] * OVERDRIVE)))
     structure = point["structure"]
     split = structure["tail"] == "split"
     stages = latch_design.clock_stages(structure)[0]
@@ -401,7 +449,7 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         elapsed += step_time(caps[drive["pins"]["d"]], drive_current(corner, drive))
         times[name] = elapsed
     ck1, ck2, late = times["ck1"], times["ck2"], times[stages[-1]]
-    decided = ck1 + one["integration"] + regeneration
+    decided = ck1 + integration + regeneration
 
     # Stage 2 sees the stage 1 outputs at their common mode as stage 1 starts to regenerate (an nmos
     # stage), or, for a pmos stage that turns on as they fall, at mid supply; it cannot finish before
@@ -409,7 +457,8 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
     pmos_stage2 = structure["stage2"] == "pmos"
     gate = VDD / 2 if pmos_stage2 else VDD - one["threshold_outer"]
     two = stage(corner, point, "s2", "s2_tail", gate, caps)
-    second = two["integration"] + two["tau"] * max(0.0, math.log(VDD / (2 * two["gain"] * VDD / 2)))
+    second = calibration.stage2 * (two["integration"]
+                                   + two["tau"] * max(0.0, math.log(VDD / (2 * two["gain"] * VDD / 2))))
     resolved = max(late, decided) + second
 
     # SR latch edges after stage 2 has decided
@@ -418,7 +467,7 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         "ck1": ck1,
         "ck2": ck2,
         "stage2_clock": late,
-        "integration": one["integration"],
+        "integration": integration,
         "regeneration": regeneration,
         "stage2": second,
         "sr_rise": rise,
@@ -431,19 +480,18 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
     # offset, each group referred through the gain ahead of it
     latch_n, latch_p = devices["s1_latch_n_p"], devices["s1_latch_p_p"]
     # stage 2 decides on the stage 1 difference at the end of its own integration
-    grown = late + two["integration"] - ck1 - one["integration"]
-    stage1_gain = min(one["gain"] * math.exp(max(0.0, grown) / one["tau"]), VDD / (2 * OVERDRIVE))
+    grown = late + two["integration"] - ck1 - integration
+    stage1_gain = min(one["gain"] * math.exp(max(0.0, grown) / tau), VDD / (2 * OVERDRIVE))
     s2_n, s2_p = devices["s2_latch_n_p"], devices["s2_latch_p_p"]
     stage2_latch = [sides(devices, [name for name in point["groups"]["stage2"] if name.startswith(prefix)], "d")
                     for prefix in ("s2_latch_n_", "s2_latch_p_")]
     gains = (two["gain_inner"], two["gain"]) if two["inner"] == "nmos" else (two["gain"], two["gain_inner"])
-    stage2 = math.sqrt(
-        group_sigma(terms, point, stage2_inputs(point), two["gm_id"], stage1_gain) ** 2
-        + group_sigma(terms, point, stage2_latch[0], gm_id_of(corner, s2_n, VDD / 2, VDD / 2),
-                      stage1_gain * gains[0]) ** 2
-        + group_sigma(terms, point, stage2_latch[1], gm_id_of(corner, s2_p, VDD / 2, VDD / 2),
-                      stage1_gain * gains[1]) ** 2
+    stage2_own = math.sqrt(
+        group_sigma(terms, point, stage2_inputs(point), two["gm_id"], 1.0) ** 2
+        + group_sigma(terms, point, stage2_latch[0], gm_id_of(corner, s2_n, VDD / 2, VDD / 2), gains[0]) ** 2
+        + group_sigma(terms, point, stage2_latch[1], gm_id_of(corner, s2_p, VDD / 2, VDD / 2), gains[1]) ** 2
     )
+    stage2 = stage2_own / stage1_gain
     result.offset = {
         "input": group_sigma(terms, point, pair(point, "input", "g"), one["gm_id"], 1.0),
         "latch_n": group_sigma(terms, point, pair(point, "latch_n", "d"), gm_id_of(corner, latch_n, VDD / 2, VDD / 2),
@@ -455,7 +503,19 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         "stage2": stage2,
         "sr": 0.0,
     }
-    result.figures["offset_mv"] = math.sqrt(sum(value ** 2 for value in result.offset.values())) * 1e3
+    result.figures["offset_mv"] = math.sqrt(sum(calibration.offset[group] * value ** 2
+                                                for group, value in result.offset.items())) * 1e3
+
+    # The ck2 rule: stage 1's difference at the 5 mV overdrive when stage 2's clock rises, against ten
+    # times stage 2's own offset sigma; a figure above 1 breaks it. It takes the physical integration and
+    # time constant, because the calibrated ones also carry the swing to the rail and stage 2's own time.
+    at_clock = late - ck1 - one["integration"]
+    built_up = OVERDRIVE * (one["gain"] * math.exp(at_clock / one["tau"]) if at_clock > 0
+                            else one["gain"] * max(0.0, late - ck1) / one["integration"])
+    own = stage2_own * math.sqrt(calibration.offset["stage2"])
+    result.figures["ck2_rule"] = CK2_RULE * own / max(built_up, 1e-9)
+    result.bias["stage2_own_mv"] = own * 1e3
+    result.bias["built_up_mv"] = built_up * 1e3
 
     # energy: C VDD squared over the charge table, and the tail current that flows straight from vdd
     # through the latch pmos while each stage regenerates
@@ -464,20 +524,23 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         if net not in caps:
             raise ModelError(f"{point['path']}: charge table names {net}, which no device touches")
         switching += count * caps[net] * VDD ** 2
-    charge = one["current"] * regeneration + two["current"] * (second - two["integration"])
+    charge = one["current"] * regeneration + two["current"] * max(0.0, second - two["integration"])
 
     # a split tail's strong device adds its current for the part of regeneration after ck2
     if split:
-        overlap = max(0.0, decided - max(ck2, ck1 + one["integration"]))
+        overlap = max(0.0, decided - max(ck2, ck1 + integration))
         charge += corner.device(devices["s1_tail_late"], "id", VDD, one["node"]) / 2 * overlap
     crowbar = charge * VDD
     clock_nets = {devices[name]["pins"]["d"] for name in point["groups"]["clock"]}
+    clock = sum(point["charges"].get(net, 0) * caps[net] * VDD ** 2 for net in clock_nets)
     result.energy = {
         "switching": switching,
-        "clock": sum(point["charges"].get(net, 0) * caps[net] * VDD ** 2 for net in clock_nets),
+        "clock": clock,
         "crowbar": crowbar,
     }
-    result.figures["energy_fj"] = (switching + crowbar) * 1e15
+    weights = calibration.energy
+    result.figures["energy_fj"] = (weights["switching"] * (switching - clock) + weights["clock"] * clock
+                                   + weights["crowbar"] * crowbar) * 1e15
 
     # noise: the pair's thermal noise over the integration, and kT/C on the x nodes through the gain
     kt = BOLTZMANN * (corner.temperature + KELVIN)
@@ -487,8 +550,17 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
     result.figures["noise_mv"] = math.sqrt(pair_noise + latch_noise) * 1e3
     result.figures["noise_input_mv"] = math.sqrt(pair_noise) * 1e3
 
+    # the reset rule: the slowest precharge of either stage against the clock's low phase
+    resets = {}
+    for name in point["groups"]["precharge"] + [name for name in point["groups"]["stage2"] if "_pre_" in name]:
+        device = devices[name]
+        resets[name] = RESET_STEPS * step_time(caps[device["pins"]["d"]], drive_current(corner, device))
+    slowest = max(resets, key=lambda name: (resets[name], name))
+    result.figures["reset_rule"] = resets[slowest] / CLOCK_LOW
+    result.bias["reset_ps"] = resets[slowest] * 1e12
+
     result.figures["area_um2"] = area(point)
-    result.bias = {
+    result.bias |= {
         "tail_v": one["node"],
         "current_ua": one["current"] * 1e6,
         "gm_id": one["gm_id"],
@@ -513,7 +585,7 @@ def area(point: dict) -> float:
 
 
 def predict(point: dict, tables: lookup.Tables, corners=tuple(CORNERS), wiring: dict | None = None,
-            terms: dict | None = None) -> dict[str, Prediction]:
+            terms: dict | None = None, calibration: Calibration | None = None) -> dict[str, Prediction]:
     terms = terms or mismatch_terms()
     found = {}
     for name in corners:
@@ -521,7 +593,7 @@ def predict(point: dict, tables: lookup.Tables, corners=tuple(CORNERS), wiring: 
             corner = Corner(tables, name)
         except lookup.TableError as error:
             raise ModelError(f"{name}: {error}") from None
-        found[name] = predict_corner(corner, point, terms, wiring)
+        found[name] = predict_corner(corner, point, terms, wiring, calibration)
     return found
 
 
@@ -562,13 +634,15 @@ def read_wiring(path: Path) -> dict[str, float]:
 
 # report
 
-def report(predictions: dict[str, Prediction], source: str, wiring_from: str | None) -> str:
+def report(predictions: dict[str, Prediction], source: str, wiring_from: str | None,
+           calibration: str | None = None) -> str:
     place = f"the wiring of {wiring_from} added" if wiring_from else "no wiring (schematic)"
+    fitted = f"the models calibrated to {calibration}" if calibration else "the physical models alone"
     lines = [
         f"<!-- generated by lynx size latch --predict from {source}; do not edit -->",
         "# Sense latch, predicted from the device tables",
         "",
-        f"Design point {source}, {place}, bench loads of 10 fF on `q` and `qb`.",
+        f"Design point {source}, {place}, bench loads of 10 fF on `q` and `qb`, {fitted}.",
         "",
         "| Corner | Offset sigma (mV) | Delay (ps) | Energy (fJ) | Noise (mV) | Noise, input pair (mV) | Area (um2) |",
         "|---|---|---|---|---|---|---|",

@@ -4,19 +4,25 @@ import hashlib
 import itertools
 import math
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from lynx import design, latch_design, latch_model, lookup, numbers, textfile
+from lynx import design, latch_accept, latch_calibrate, latch_design, latch_model, lookup, numbers, textfile
 
 LIMITS = Path("signoff/sense_latch.limits.toml")
 MARGINS = Path("designs/sizer/latch_margins.toml")
 SEED = Path("designs/sizer/latch_seed.toml")
+CALIBRATION = latch_calibrate.CALIBRATION
+ACCEPT_FOLDER = Path("build/sizer/accept")
 
 MARGIN_KINDS = ("extraction", "model", "samples")
+
+# figures whose model margin is the calibration's own
+CALIBRATED = latch_calibrate.FIGURES
 
 # the corners the search evaluates; the chosen point is then predicted at all seven
 SEARCH_CORNERS = ("ff_hot", "ss_hot", "ss_cold")
@@ -31,17 +37,34 @@ VARIABLES = (
     ("latch_p_l", ("s1_latch_p",), "l", 0.13, 1.0),
     ("tail_w", ("s1_tail",), "w", 0.5, 8.0),
     ("precharge_w", ("s1_pre_b", "s1_pre_x"), "w", 0.3, 2.0),
+    ("tail_l", ("s1_tail",), "l", 0.13, 0.5),
     ("clock", "clock", "scale", 0.5, 2.0),
+    ("ck2_delay", "delay", "scale", 0.3, 3.0),
     ("stage2", "stage2", "scale", 0.5, 2.0),
     ("sr", "sr", "scale", 0.5, 2.0),
+    ("common_mode", None, "common_mode", 0.87, 0.9),
 )
 LATE_TAIL = ("late_tail_w", ("s1_tail_late",), "w", 1.0, 8.0)
+
+# the models' rules, each a figure that must stay at 1 or below: stage 1 ahead of stage 2 when stage 2's
+# clock rises, and every precharged node reset within the clock's low phase
+RULES = {
+    "ck2_rule": "ten times stage 2's offset sigma over stage 1's difference when stage 2's clock rises",
+    "reset_rule": "four half-swing times of the slowest precharge over the clock's low phase",
+}
 
 # a finger of about this width, in um
 FINGER = 1.5
 
-# settings of scipy's differential evolution, fixed so that the same tables give the same point
+# settings of scipy's differential evolution, fixed so that the same tables give the same point: a short
+# search of every structure, then a longer one of the best few from where the short one ended
 SEARCH = {"popsize": 4, "maxiter": 10, "seed": 11, "tol": 0.0, "polish": False, "init": "sobol"}
+REFINE = {**SEARCH, "popsize": 8, "maxiter": 30}
+REFINED = 2
+
+# a broken rule costs this much score per unit, so that the search keeps to the rules however far the
+# rows are from their limits
+RULE_WEIGHT = 10.0
 
 
 class SizeError(Exception):
@@ -73,9 +96,14 @@ def read_limits(path: Path = LIMITS) -> tuple[dict[str, float], list[str]]:
     return limits, left
 
 
-def read_margins(path: Path = MARGINS) -> dict:
-    """Each kind of margin by figure, with the run it was measured in."""
+def read_margins(path: Path = MARGINS, calibrated: dict[str, float] | None = None, run: str = "") -> dict:
+    """Each kind of margin by figure, with the run it was measured in. The model margin of a calibrated
+    figure is the calibration's own."""
     margins = read_toml(path, "margins file")
+    if calibrated:
+        model = margins.setdefault("model", {"run": run})
+        model.update(calibrated)
+        model["run"] = f"{model.get('run', '')}; {', '.join(calibrated)} from the calibration, {run}"
     for kind in MARGIN_KINDS:
         table = margins.get(kind)
         if not isinstance(table, dict) or not isinstance(table.get("run"), str):
@@ -109,6 +137,19 @@ def fingers(width: float) -> int:
     return max(1, round(width / FINGER))
 
 
+def delaying(structure: dict) -> list[str]:
+    """Roles that drive the clock edges between ck1 and stage 2's clock."""
+    stages = latch_design.clock_stages(structure)[0]
+    return [latch_model.driver(stage) for stage in stages[stages.index("ck1") + 1:]]
+
+
+def common_mode_at(x: np.ndarray, structure: dict) -> float:
+    for value, (_, _, key, _, _) in zip(x, variables(structure)):
+        if key == "common_mode":
+            return round(float(value), 4)
+    raise SizeError("the search has no common mode variable")
+
+
 def sizes_at(x: np.ndarray, structure: dict, seed: dict[str, latch_design.Size]) -> dict[str, latch_design.Size]:
     roles = latch_design.roles(structure)
     missing = [role for role in roles if role not in seed]
@@ -116,10 +157,13 @@ def sizes_at(x: np.ndarray, structure: dict, seed: dict[str, latch_design.Size])
         raise SizeError(f"the seed sizes lack {', '.join(missing)}")
     sizes = {role: seed[role] for role in roles}
     groups = {"clock": [role for role in roles if role.startswith("ck")],
+              "delay": delaying(structure),
               "stage2": [role for role in roles if role.startswith("s2_")],
               "sr": [role for role in roles if role.startswith("s3_")]}
     for value, (_, targets, key, _, _) in zip(x, variables(structure)):
         value = float(value)
+        if key == "common_mode":
+            continue
         if key == "scale":
             for role in groups[targets]:
                 size = sizes[role]
@@ -139,8 +183,9 @@ def sizes_at(x: np.ndarray, structure: dict, seed: dict[str, latch_design.Size])
     return sizes
 
 
-def build(sizes: dict, structure: dict, note: str, tables: str) -> dict:
-    return latch_design.point(sizes, structure, "lynx size latch", note, tables)
+def build(x: np.ndarray, structure: dict, seed: dict, note: str, tables: str) -> dict:
+    return latch_design.point(sizes_at(x, structure, seed), structure, "lynx size latch", note, tables,
+                              common_mode_at(x, structure))
 
 
 @dataclass
@@ -150,42 +195,55 @@ class Outcome:
     score: float
     worst: dict[str, tuple[str, float]]
     point: dict
+    acceptance: object = None
+    refusal: str | None = None
 
 
 def judge(predictions: dict, limits: dict, margins: dict) -> tuple[float, dict[str, tuple[str, float]]]:
-    """The largest share of its limit that any row takes, with its margins, and each row's worst corner."""
+    """The largest share of its limit that any row takes, with its margins, and each row's worst corner.
+    The ck2 rule counts as a row whose limit is 1, with no margin."""
     worst = {}
     for figure in limits:
         worst[figure] = latch_model.worst(predictions, figure)
     shares = {figure: value * factor(margins, figure) / limits[figure] for figure, (_, value) in worst.items()}
-    return max(shares.values()), worst
+    for rule in RULES:
+        worst[rule] = latch_model.worst(predictions, rule)
+    broken = sum(max(0.0, worst[rule][1] - 1.0) for rule in RULES)
+    return max(*shares.values(), *(worst[rule][1] for rule in RULES)) + RULE_WEIGHT * broken, worst
+
+
+def share(worst: dict, limits: dict, margins: dict, figure: str) -> float:
+    if figure in RULES:
+        return worst[figure][1]
+    return worst[figure][1] * factor(margins, figure) / limits[figure]
 
 
 def binding(worst: dict, limits: dict, margins: dict) -> str:
-    """The row that takes the largest share of its limit, the first in the limits file on a tie."""
-    shares = [(figure, worst[figure][1] * factor(margins, figure) / limits[figure]) for figure in limits]
+    """The row that takes the largest share of its limit, the first in the limits file on a tie, and the
+    ck2 rule after every row."""
+    shares = [(figure, share(worst, limits, margins, figure)) for figure in [*limits, *RULES] if figure in worst]
     best = shares[0]
-    for figure, share in shares[1:]:
-        if share > best[1]:
-            best = (figure, share)
+    for figure, taken in shares[1:]:
+        if taken > best[1]:
+            best = (figure, taken)
     return best[0]
 
 
 def search(structure: dict, seed: dict, tables: lookup.Tables, limits: dict, margins: dict, terms: dict,
-           settings: dict) -> Outcome:
+           settings: dict, calibration: latch_model.Calibration, start: np.ndarray | None = None) -> Outcome:
     bounds = [(low, high) for _, _, _, low, high in variables(structure)]
 
     def score(x: np.ndarray) -> float:
-        built = build(sizes_at(x, structure, seed), structure, "search", "search")
+        built = build(x, structure, seed, "search", "search")
         point = latch_model.from_design(built, "search")
         try:
-            predictions = latch_model.predict(point, tables, SEARCH_CORNERS, terms=terms)
+            predictions = latch_model.predict(point, tables, SEARCH_CORNERS, terms=terms, calibration=calibration)
         except latch_model.BiasError:
             # a point the models cannot bias scores as if it missed every row by far
             return 100.0
         return judge(predictions, limits, margins)[0]
 
-    found = differential_evolution(score, bounds, **settings)
+    found = differential_evolution(score, bounds, x0=start, **settings)
     return Outcome(structure, found.x, float(found.fun), {}, {})
 
 
@@ -217,6 +275,8 @@ class Result:
     margins: dict
     tables: str
     settings: dict
+    calibration: latch_model.Calibration
+    refused: list[Outcome]
 
     @property
     def meets(self) -> bool:
@@ -227,41 +287,110 @@ class Result:
         return binding(self.best.worst, self.limits, self.margins)
 
     def misses(self) -> list[str]:
-        return [figure for figure, (_, value) in self.best.worst.items()
-                if value * factor(self.margins, figure) > self.limits[figure]]
+        return [figure for figure in self.best.worst if share(self.best.worst, self.limits, self.margins, figure) > 1]
 
 
 def name_of(structure: dict) -> str:
     return "/".join(structure[key] for key in latch_design.STRUCTURE)
 
 
+# tables and mismatch terms of each process, read once
+LOADED = {}
+
+
+def loaded(folder: Path) -> tuple[lookup.Tables, dict]:
+    key = Path(folder).resolve()
+    if key not in LOADED:
+        LOADED[key] = (lookup.Tables(folder), latch_model.mismatch_terms())
+    return LOADED[key]
+
+
+def search_structure(task: tuple) -> Outcome:
+    """One structure's search and its point predicted at every corner; a process of its own runs it."""
+    structure, tables_folder, limits, margins, seed, settings, calibration, digest, start = task
+    tables, terms = loaded(tables_folder)
+    outcome = search(structure, seed, tables, limits, margins, terms, settings, calibration, start)
+    built = build(outcome.x, structure, seed, "", digest)
+    predictions = latch_model.predict(latch_model.from_design(built, "search"), tables, terms=terms,
+                                      calibration=calibration)
+    outcome.score, outcome.worst = judge(predictions, limits, margins)
+    outcome.point = {"design": built, "predictions": predictions}
+    return outcome
+
+
+def in_processes(tasks: list[tuple], cores: int) -> list[Outcome]:
+    if cores > 1 and len(tasks) > 1:
+        with ProcessPoolExecutor(max_workers=min(cores, len(tasks))) as pool:
+            return list(pool.map(search_structure, tasks))
+    return [search_structure(task) for task in tasks]
+
+
 def run(tables_folder: Path, limits_path: Path = LIMITS, margins_path: Path = MARGINS, seed_path: Path = SEED,
-        choices: list[dict] | None = None, settings: dict | None = None) -> Result:
+        choices: list[dict] | None = None, settings: dict | None = None, calibration_path: Path = CALIBRATION,
+        accept=None, accept_folder: Path = ACCEPT_FOLDER, cores: int = 1, refine: dict | None = None) -> Result:
     limits, left = read_limits(limits_path)
-    margins = read_margins(margins_path)
+    calibration, calibrated = latch_calibrate.load(calibration_path)
+    margins = read_margins(margins_path, calibrated, f"{calibration_path.as_posix()} ({calibration.run})")
     seed = seed_sizes(seed_path)
-    tables = lookup.Tables(tables_folder)
-    terms = latch_model.mismatch_terms()
+    lookup.Tables(tables_folder)
     digest = tables_hash(tables_folder)
+    settings = settings or SEARCH
+    refine = REFINE if refine is None else refine
 
-    searched = []
-    for structure in choices or structures():
-        outcome = search(structure, seed, tables, limits, margins, terms, settings or SEARCH)
+    tasks = [(structure, tables_folder, limits, margins, seed, settings, calibration, digest, None)
+             for structure in choices or structures()]
+    searched = in_processes(tasks, cores)
 
-        # the point found, predicted at every corner of the specification
-        sizes = sizes_at(outcome.x, structure, seed)
-        built = build(sizes, structure, "", digest)
-        predictions = latch_model.predict(latch_model.from_design(built, "search"), tables, terms=terms)
-        outcome.score, outcome.worst = judge(predictions, limits, margins)
-        outcome.point = {"design": built, "predictions": predictions}
-        searched.append(outcome)
+    # the best few again, longer, each from its own best point
+    if refine:
+        order = sorted(range(len(searched)), key=lambda index: (searched[index].score, index))[:REFINED]
+        again = in_processes([(searched[index].structure, tables_folder, limits, margins, seed, refine, calibration,
+                               digest, searched[index].x) for index in order], cores)
+        for index, outcome in zip(order, again):
+            if outcome.score < searched[index].score:
+                searched[index] = outcome
 
-    # the least score, the first structure on a tie
-    best = searched[0]
-    for outcome in searched[1:]:
-        if outcome.score < best.score:
-            best = outcome
-    return Result(best, searched, limits, left, margins, digest, settings or SEARCH)
+    accept = accept or latch_accept.accept
+    best, refused = choose(searched, accept, accept_folder, margins["model"]["delay_ps"])
+    return Result(best, searched, limits, left, margins, digest, settings, calibration, refused)
+
+
+def beyond_model(outcome: Outcome, tolerance: float) -> str | None:
+    """Where an acceptance run's delay is above the point's predicted delay times the model's margin,
+    the models do not hold at that point, and the reason; None where they do."""
+    for corner, found in outcome.acceptance.record().items():
+        if not isinstance(found, dict) or "delay_ps" not in found:
+            continue
+        predicted = outcome.point["predictions"][corner].figures["delay_ps"]
+        if found["delay_ps"] > predicted * tolerance:
+            return (f"{corner}: the delay bench gave {found['delay_ps']:.1f} ps against {predicted:.1f} ps predicted, "
+                    f"more than the model margin of {tolerance:.3g}, so the models do not hold at this point")
+    return None
+
+
+def refusal(outcome: Outcome) -> str:
+    return outcome.refusal or outcome.acceptance.reason()
+
+
+def choose(searched: list[Outcome], accept, folder: Path, tolerance: float) -> tuple[Outcome, list[Outcome]]:
+    """The least score first, the first structure on a tie. Each point is simulated before it is taken, and
+    one that fails its acceptance runs, or whose delay there lies beyond its prediction by more than the
+    model's margin, is refused and the next structure's point tried."""
+    ranked = sorted(range(len(searched)), key=lambda index: (searched[index].score, index))
+    refused = []
+    for index in ranked:
+        outcome = searched[index]
+        outcome.acceptance = accept(outcome.point["design"], folder / name_of(outcome.structure).replace("/", "_"))
+        broken = getattr(outcome.acceptance, "broken", lambda: None)()
+        if broken:
+            raise SizeError(f"the acceptance runs could not run: {broken}")
+        if outcome.acceptance.accepted:
+            outcome.refusal = beyond_model(outcome, tolerance)
+            if outcome.refusal is None:
+                return outcome, refused
+        refused.append(outcome)
+    raise SizeError("every structure's point failed its acceptance runs: "
+                    + "; ".join(f"{name_of(outcome.structure)}: {refusal(outcome)}" for outcome in refused))
 
 
 def design_point(result: Result, tables_folder: Path, margins_path: Path) -> dict:
@@ -285,11 +414,17 @@ def design_point(result: Result, tables_folder: Path, margins_path: Path) -> dic
         "margins": {figure: round(factor(result.margins, figure), 4) for figure in result.limits},
         "margin_runs": {kind: result.margins[kind]["run"] for kind in MARGIN_KINDS},
         "margins_file": margins_path.as_posix(),
+        "calibration": result.calibration.run,
+        "common_mode": built["design"]["common_mode"],
         "tables": result.tables,
-        "search": f"scipy differential_evolution {result.settings}, corners {', '.join(SEARCH_CORNERS)}",
+        "search": f"scipy differential_evolution {result.settings} for every structure, then {REFINE} for the best "
+                  f"{REFINED} from their points, corners {', '.join(SEARCH_CORNERS)}",
         "searched": {name_of(outcome.structure): round(outcome.score, 4) for outcome in result.searched},
-        "predicted": {corner: {figure: round(found.figures[figure], 4) for figure in result.limits}
+        "predicted": {corner: {figure: round(found.figures[figure], 4) for figure in [*result.limits, *RULES]}
                       for corner, found in predictions.items()},
+        "acceptance": best.acceptance.record(),
+        "refused": {name_of(outcome.structure): {**outcome.acceptance.record(), "refused": refusal(outcome)}
+                    for outcome in result.refused},
     }
     try:
         design.check(built, "lynx size latch")
@@ -304,8 +439,15 @@ def summary(result: Result) -> list[str]:
     lines.append(f"best: {name_of(result.best.structure)}, {result.best.score:.3f} of a limit at its binding row "
                  f"{result.binding} ({result.best.worst[result.binding][0]})")
     for figure, (corner, value) in result.best.worst.items():
+        if figure in RULES:
+            lines.append(f"  {figure}: {value:.3g} at {corner}, {RULES[figure]}, at most 1")
+            continue
         lines.append(f"  {figure}: {value:.4g} at {corner}, with margins {value * factor(result.margins, figure):.4g} "
                      f"against {result.limits[figure]:g}")
+    for outcome in result.refused:
+        lines.append(f"refused by its acceptance runs: {name_of(outcome.structure)}, {refusal(outcome)}")
+    lines.append(f"accepted: {name_of(result.best.structure)}, " + ", ".join(
+        f"{corner} {figures}" for corner, figures in result.best.acceptance.record().items()))
     if result.left:
         lines.append(f"rows the models do not predict: {', '.join(result.left)}")
     return lines

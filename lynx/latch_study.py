@@ -71,6 +71,9 @@ def load_study(path: Path = STUDY) -> dict:
     for key in ("base", "corners", "point"):
         if key not in study:
             raise StudyError(f"{path}: no {key}")
+    unknown = [bench for bench in study.get("benches", BENCHES) if bench not in (*BENCHES, "offset_ramp")]
+    if unknown:
+        raise StudyError(f"{path}: unknown benches {', '.join(unknown)}")
     unknown = [corner for corner in study["corners"] if corner not in latch_model.CORNERS]
     if unknown:
         raise StudyError(f"{path}: unknown corners {', '.join(unknown)}")
@@ -207,10 +210,11 @@ def sim(command: list[str]) -> None:
         raise StudyError(f"{' '.join(command)}: exit {done.returncode}, {done.stderr.strip()[-400:]}")
 
 
-def simulate(prepared: list[Point], corners: list[str], cores: int, parts: tuple[str, ...] = PARTS) -> None:
+def simulate(prepared: list[Point], corners: list[str], cores: int, parts: tuple[str, ...] = PARTS,
+             benches: tuple[str, ...] = BENCHES) -> None:
     if "benches" in parts:
         for point in prepared:
-            sim(sim_command(point, ["offset_mc"] if point.only else list(BENCHES), corners, cores,
+            sim(sim_command(point, ["offset_mc"] if point.only else list(benches), corners, cores,
                             point.folder / "sim"))
 
     # the stage order with only stage 2's mismatch on
@@ -596,7 +600,7 @@ def main(argv: list[str] | None = None) -> int:
                 if unknown:
                     raise StudyError(f"no study point {', '.join(unknown)}")
                 prepared = [point for point in prepared if point.name in wanted]
-            simulate(prepared, corners, arguments.cores, parts)
+            simulate(prepared, corners, arguments.cores, parts, tuple(load_study(study).get("benches", BENCHES)))
         else:
             if arguments.out:
                 Path(arguments.out).unlink(missing_ok=True)

@@ -9,6 +9,7 @@ from lynx import kit
 from lynx.design import MIN_LENGTH  # noqa: F401
 from lynx.design import DesignError as NetlistError
 from lynx.design import check as check_design
+from lynx.design import common_mode
 from lynx.design import load as load_design
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -50,6 +51,13 @@ def environment(templates: Path = TEMPLATES) -> jinja2.Environment:
     return env
 
 
+def common_modes(design: dict) -> dict[str, str]:
+    """The input common mode and the delay bench's levels 5 mV either side of it, as SPICE numbers."""
+    middle = common_mode(design)
+    return {"common_mode": f"{middle:g}", "common_mode_low": f"{middle - 0.005:g}",
+            "common_mode_high": f"{middle + 0.005:g}"}
+
+
 def context(design: dict, source: str) -> dict:
     header = design["design"]
     return {
@@ -59,6 +67,7 @@ def context(design: dict, source: str) -> dict:
         "devices": design["device"],
         "names": Names(design.get("names", {})),
         "design": header,
+        **common_modes(design),
     }
 
 
@@ -82,17 +91,35 @@ def render(cell: str, root: Path = Path("."), templates: Path = TEMPLATES) -> di
     check_cell(cell)
     source = Path("designs") / f"{cell}.toml"
     design = load_design(root / source)
+    return render_point(design, source.as_posix(), cell, templates)
+
+
+def render_point(design: dict, source: str, cell: str, templates: Path = TEMPLATES) -> dict[Path, str]:
+    """The schematic and every bench of a design point, by path under the folder they go to."""
     check_design(design, source)
     if design["design"]["cell"] != cell:
         raise NetlistError(f"{source}: cell is {design['design']['cell']!r}, expected {cell!r}")
 
     env = environment(templates)
-    values = context(design, source.as_posix())
+    values = context(design, source)
     outputs = {Path("cells") / f"{cell}.spice": render_template(env, f"{cell}.spice.j2", values)}
     for bench in sorted((templates / "benches").glob("*.sp.j2")):
         name = bench.name.removesuffix(".j2")
         outputs[Path("benches") / name] = render_template(env, f"benches/{bench.name}", values)
     return outputs
+
+
+def write_point(design: dict, source: Path, cell: str, out: Path) -> list[Path]:
+    """The views of a design point that is not the committed one, written under out."""
+    for path in [out / "cells" / f"{cell}.spice", *sorted((out / "benches").glob("*.sp"))]:
+        kit.clear_output(path)
+    written = []
+    for relative, text in render_point(design, source.as_posix(), cell).items():
+        path = out / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(relative)
+    return written
 
 
 def write(cell: str, root: Path = Path("."), templates: Path = TEMPLATES, out: Path | None = None) -> list[Path]:

@@ -11,6 +11,7 @@ from lynx import cli, design, latch_model, lookup
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "designs/sense_latch.toml"
 NMOS_ROW = {"l_um": "0.2", "vgs": "0.6", "vds": "0.6", "vsb": "0"}
+INNER_ROW = {**NMOS_ROW, "vsb": "0.6"}
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +52,8 @@ def table_row(path, wanted):
 def test_every_corner_predicted(first_cut):
     assert list(first_cut) == list(latch_model.CORNERS)
     for found in first_cut.values():
-        assert set(found.figures) == {"offset_mv", "delay_ps", "energy_fj", "noise_mv", "noise_input_mv", "area_um2"}
+        assert set(found.figures) == {"offset_mv", "delay_ps", "energy_fj", "noise_mv", "noise_input_mv", "area_um2",
+                                      "ck2_rule", "reset_rule"}
         assert set(found.offset) == set(latch_model.OFFSET_GROUPS)
         assert all(value > 0 and math.isfinite(value) for value in found.figures.values())
 
@@ -88,10 +90,11 @@ def test_kit_mismatch_terms():
 
 
 def test_integration_time_and_gain_from_two_table_rows(tables_folder, first_cut):
-    # VT of the latch nmos and pmos at VGS = VDS = 0.6 V, both 0.2 um long, are grid rows of the tt tables
-    nmos = table_row(tables_folder / "sg13_lv_nmos.mos_tt.27C.csv.gz", NMOS_ROW)["vt"]
+    # VT of the latch nmos and pmos at VGS = VDS = 0.6 V, both 0.2 um long, are grid rows of the tt tables;
+    # the nmos sits 0.6 V above its body
+    nmos = table_row(tables_folder / "sg13_lv_nmos.mos_tt.27C.csv.gz", INNER_ROW)["vt"]
     pmos = table_row(tables_folder / "sg13_lv_pmos.mos_tt.27C.csv.gz", NMOS_ROW)["vt"]
-    assert nmos == pytest.approx(0.3821, abs=1e-4)
+    assert nmos == pytest.approx(0.4477, abs=1e-4)
     assert pmos == pytest.approx(0.3946, abs=1e-4)
 
     bias = first_cut["tt"].bias
@@ -99,8 +102,55 @@ def test_integration_time_and_gain_from_two_table_rows(tables_folder, first_cut)
     by_hand = (cb * nmos + (cb + cx) * pmos) / current
     assert first_cut["tt"].delay["integration"] == pytest.approx(by_hand, rel=1e-6)
     assert bias["gain"] == pytest.approx(bias["gm_id"] * (nmos + pmos), rel=1e-6)
-    # 8.2 fF and 15.7 fF fall by about 0.38 V and 0.39 V at about 370 uA
-    assert 25e-12 < by_hand < 45e-12
+    # 8.2 fF and 15.7 fF fall by about 0.45 V and 0.39 V at about 370 uA
+    assert 25e-12 < by_hand < 50e-12
+
+
+def test_ck2_rule_by_hand(first_cut):
+    # stage 1's difference at the 5 mV overdrive when stage 2's clock crosses mid supply, grown from the
+    # integration gain with the regeneration time constant, against ten times stage 2's own sigma
+    found = first_cut["ff_hot"]
+    parts, bias = found.delay, found.bias
+    grown = parts["stage2_clock"] - parts["ck1"] - parts["integration"]
+    assert grown > 0
+    built_up = 5e-3 * bias["gain"] * math.exp(grown / (bias["tau_ps"] * 1e-12))
+    assert bias["built_up_mv"] == pytest.approx(built_up * 1e3, rel=1e-6)
+    assert found.figures["ck2_rule"] == pytest.approx(10 * bias["stage2_own_mv"] / (built_up * 1e3), rel=1e-6)
+    # the first cut's stage 2 is 2 um by 0.13 um a side: its VT sigma alone is 3.9 mV um over sqrt(0.26 um2)
+    # for each side, so its own sigma is above 10 mV and below 20 mV
+    assert 10 < bias["stage2_own_mv"] < 20
+
+
+def test_calibration_scales_the_parts(point, tables):
+    physical = latch_model.predict(point, tables, ("ss_hot",))["ss_hot"]
+    scaled = latch_model.predict(point, tables, ("ss_hot",), calibration=latch_model.Calibration(
+        integration=2.0, regeneration=1.5, stage2=0.5, offset={group: 4.0 for group in latch_model.OFFSET_GROUPS},
+        energy={"switching": 1.0, "clock": 2.0, "crowbar": 0.0}))["ss_hot"]
+    assert scaled.delay["integration"] == pytest.approx(2 * physical.delay["integration"])
+    assert scaled.delay["regeneration"] == pytest.approx(1.5 * physical.delay["regeneration"])
+    assert scaled.delay["stage2"] == pytest.approx(0.5 * physical.delay["stage2"])
+    # every group variance four times, so the sigma twice, apart from stage 2, which the later clock changes
+    assert scaled.offset["input"] == pytest.approx(physical.offset["input"])
+    assert scaled.figures["energy_fj"] == pytest.approx((physical.energy["switching"] + physical.energy["clock"]) * 1e15)
+    # the noise keeps the physical integration window
+    assert scaled.figures["noise_mv"] == pytest.approx(physical.figures["noise_mv"])
+
+
+def test_common_mode_of_the_point(tables, tmp_path):
+    base = design.read(ROOT / DESIGN)
+    lower = {**base, "design": {**base["design"], "common_mode": 0.87}}
+    at_087 = latch_model.predict(latch_model.from_design(lower, "lower"), tables, ("tt",))["tt"]
+    at_090 = latch_model.predict(latch_model.from_design(base, "base"), tables, ("tt",))["tt"]
+    # a lower gate leaves less overdrive on the input pair: less current and a higher gm/ID
+    assert at_087.bias["current_ua"] < at_090.bias["current_ua"]
+    assert at_087.bias["gm_id"] > at_090.bias["gm_id"]
+
+
+def test_common_mode_outside_its_range_fails():
+    base = design.read(ROOT / DESIGN)
+    for value in (0.49, 1.11, "0.9", True):
+        with pytest.raises(latch_model.ModelError, match="common_mode must be a voltage"):
+            latch_model.from_design({**base, "design": {**base["design"], "common_mode": value}}, "point")
 
 
 def test_footprint_by_hand():

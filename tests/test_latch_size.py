@@ -3,13 +3,31 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lynx import cli, design, latch_design, latch_size
+from lynx import cli, design, latch_accept, latch_design, latch_size
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 ONE = [{"sr": "symmetric", "tail": "switch", "stage2": "nmos"}]
 TINY = {**latch_size.SEARCH, "popsize": 2, "maxiter": 1}
 MARGINS = ROOT / "designs" / "sizer" / "latch_margins.toml"
+CALIBRATED = {"offset_mv": 1.3, "delay_ps": 1.1, "energy_fj": 1.2}
+
+
+class Accepted:
+    """What the acceptance runs give for a point, without running them."""
+
+    def __init__(self, accepted: bool = True):
+        self.accepted = accepted
+
+    def record(self) -> dict:
+        return {"accepted": self.accepted}
+
+    def reason(self) -> str:
+        return "q stuck at ff_hot" if not self.accepted else ""
+
+
+def accept_all(point, folder):
+    return Accepted()
 
 
 @pytest.fixture
@@ -21,7 +39,9 @@ def at_root(monkeypatch):
 @pytest.fixture
 def tiny(monkeypatch):
     monkeypatch.setattr(latch_size, "SEARCH", TINY)
+    monkeypatch.setattr(latch_size, "REFINE", TINY)
     monkeypatch.setattr(latch_size, "structures", lambda: [dict(choice) for choice in ONE])
+    monkeypatch.setattr(latch_accept, "accept", accept_all)
 
 
 # inputs
@@ -38,15 +58,21 @@ def test_limits_without_a_predicted_row_fail(cases):
 
 
 def test_margins_multiply():
-    margins = latch_size.read_margins(MARGINS)
-    assert latch_size.factor(margins, "delay_ps") == pytest.approx(1.19 * 1.54)
-    assert latch_size.factor(margins, "offset_mv") == pytest.approx(1.54 * 1.25)
+    margins = latch_size.read_margins(MARGINS, CALIBRATED, "test")
+    assert latch_size.factor(margins, "delay_ps") == pytest.approx(1.19 * 1.1)
+    assert latch_size.factor(margins, "offset_mv") == pytest.approx(1.3 * 1.25)
+    assert latch_size.factor(margins, "noise_mv") == pytest.approx(1.19)
+
+
+def test_model_margins_need_the_calibration():
+    with pytest.raises(latch_size.SizeError, match=r"\[model\] offset_mv is None"):
+        latch_size.read_margins(MARGINS)
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("delay_ps = 1.19", "delay_ps = 0.99", r"\[extraction\] delay_ps is 0.99"),
     ("delay_ps = 1.19", 'delay_ps = "1.19"', r"\[extraction\] delay_ps is '1.19'"),
-    ("offset_mv = 1.54\n", "", r"\[model\] offset_mv is None"),
+    ("noise_mv = 1.19\n", "", r"\[model\] noise_mv is None"),
     ('run = "the standard error', 'source = "the standard error', r"\[samples\] with its run is missing"),
 ])
 def test_bad_margins_fail(tmp_path, old, new, message):
@@ -55,13 +81,13 @@ def test_bad_margins_fail(tmp_path, old, new, message):
     path = tmp_path / "margins.toml"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(latch_size.SizeError, match=message):
-        latch_size.read_margins(path)
+        latch_size.read_margins(path, CALIBRATED, "test")
 
 
 def test_margin_of_exactly_one_is_taken(tmp_path):
     path = tmp_path / "margins.toml"
     path.write_text(MARGINS.read_text().replace("delay_ps = 1.19", "delay_ps = 1.0", 1))
-    assert latch_size.read_margins(path)["extraction"]["delay_ps"] == 1.0
+    assert latch_size.read_margins(path, CALIBRATED, "test")["extraction"]["delay_ps"] == 1.0
 
 
 # judging
@@ -76,32 +102,95 @@ def test_binding_row_either_order(order):
 
 def test_judge_takes_the_margins():
     margins = {kind: {"run": "test", "delay_ps": 1.25} for kind in latch_size.MARGIN_KINDS}
-    predictions = {name: latch_size.latch_model.Prediction(name, figures={"delay_ps": value})
+    predictions = {name: latch_size.latch_model.Prediction(name, figures={"delay_ps": value, "ck2_rule": 0.5,
+                                                                          "reset_rule": 0.4})
                    for name, value in (("tt", 200.0), ("ss_hot", 256.0))}
     score, worst = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
-    assert worst == {"delay_ps": ("ss_hot", 256.0)}
+    assert worst == {"delay_ps": ("ss_hot", 256.0), "ck2_rule": ("tt", 0.5), "reset_rule": ("tt", 0.4)}
     assert score == pytest.approx(256.0 * 1.25 ** 3 / 500.0)
+
+
+@pytest.mark.parametrize("name", ["ck2_rule", "reset_rule"])
+@pytest.mark.parametrize("rule", [(0.9, 1.01), (1.01, 0.9)])
+def test_rule_just_broken_at_either_corner_binds(rule, name):
+    margins = {kind: {"run": "test", "delay_ps": 1.0} for kind in latch_size.MARGIN_KINDS}
+    other = ({"ck2_rule", "reset_rule"} - {name}).pop()
+    predictions = {corner: latch_size.latch_model.Prediction(corner, figures={"delay_ps": 250.0, name: value,
+                                                                              other: 0.5})
+                   for corner, value in zip(("ff_hot", "ss_cold"), rule)}
+    score, worst = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
+    # the share of 1.01, and ten times the 0.01 by which the rule is broken
+    assert score == pytest.approx(1.01 + 0.1)
+    assert latch_size.binding(worst, {"delay_ps": 500.0}, margins) == name
+
+
+def test_rule_just_kept_costs_nothing_more():
+    margins = {kind: {"run": "test", "delay_ps": 1.0} for kind in latch_size.MARGIN_KINDS}
+    predictions = {"ff_hot": latch_size.latch_model.Prediction("ff_hot", figures={
+        "delay_ps": 250.0, "ck2_rule": 1.0, "reset_rule": 0.99})}
+    score, _ = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
+    assert score == pytest.approx(1.0)
 
 
 def test_sizes_follow_the_variables():
     structure = latch_design.checked(ONE[0])
     seed = latch_size.seed_sizes(ROOT / latch_size.SEED)
-    x = np.array([4.5, 0.35, 2.0, 0.2, 2.0, 0.2, 3.0, 1.0, 0.5, 1.0, 2.0])
+    x = np.array([4.5, 0.35, 2.0, 0.2, 2.0, 0.2, 3.0, 1.0, 0.25, 0.5, 2.0, 1.0, 2.0, 0.88])
     sizes = latch_size.sizes_at(x, structure, seed)
     assert sizes["s1_in"] == latch_design.Size(4.5, 0.35, 3)
     assert sizes["s1_dummy"] == latch_design.Size(1.5, 0.35, 1)
-    assert sizes["s1_tail"] == latch_design.Size(3.0, 0.13, 2)
-    # the clock halved, but no finger under the kit's 0.15 um
-    assert sizes["ck1b_n"] == latch_design.Size(0.25, 0.13, 1)
+    assert sizes["s1_tail"] == latch_design.Size(3.0, 0.25, 2)
+    # the clock halved, but no finger under the kit's 0.15 um, and the edges to ck2 twice as strong again
+    assert sizes["ckb_n"] == latch_design.Size(0.5, 0.13, 1)
+    assert sizes["ck1b_n"] == latch_design.Size(0.5, 0.13, 1)
+    assert sizes["ck2_p"] == latch_design.Size(0.5, 0.13, 1)
     assert sizes["s3_keep_n"] == latch_design.Size(0.3, 0.5, 1)
+    assert latch_size.common_mode_at(x, structure) == 0.88
+    built = latch_size.build(x, structure, seed, "test", "test")
+    assert design.common_mode(built) == 0.88
+
+
+def test_delay_roles_follow_the_clock_of_stage_2():
+    assert latch_size.delaying(latch_design.checked(ONE[0])) == ["ck1b_n", "ck2_p"]
+    split = latch_design.checked({"sr": "nand", "tail": "split", "stage2": "nmos"})
+    assert latch_size.delaying(split) == ["ck1b_n", "ck2_p", "ck2b_n", "ck3_p"]
 
 
 # the search
 
 def test_search_repeats(at_root):
-    first = latch_size.run(TABLES, choices=ONE, settings=TINY)
-    again = latch_size.run(TABLES, choices=ONE, settings=TINY)
+    first = latch_size.run(TABLES, choices=ONE, settings=TINY, refine=TINY, accept=accept_all)
+    again = latch_size.run(TABLES, choices=ONE, settings=TINY, refine=TINY, accept=accept_all)
     assert np.array_equal(first.best.x, again.best.x) and first.best.score == again.best.score
+
+
+def test_search_in_processes_gives_the_same_points(at_root):
+    two = [*ONE, {"sr": "nand", "tail": "switch", "stage2": "nmos"}]
+    alone = latch_size.run(TABLES, choices=two, settings=TINY, refine=TINY, accept=accept_all)
+    side_by_side = latch_size.run(TABLES, choices=two, settings=TINY, refine=TINY, accept=accept_all, cores=2)
+    for one, other in zip(alone.searched, side_by_side.searched):
+        assert np.array_equal(one.x, other.x) and one.score == other.score
+
+
+@pytest.mark.parametrize("scores", [(0.8, 0.9), (0.9, 0.8)])
+@pytest.mark.parametrize("first_refused", [True, False])
+def test_point_refused_by_its_runs_gives_way_to_the_next(tmp_path, scores, first_refused):
+    outcomes = [latch_size.Outcome({"sr": sr, "tail": "switch", "stage2": "nmos"}, np.zeros(1), score, {},
+                                   {"design": {}}) for sr, score in zip(("nand", "symmetric"), scores)]
+    ranked = sorted(outcomes, key=lambda outcome: outcome.score)
+    refused = latch_size.name_of(ranked[0].structure).replace("/", "_") if first_refused else "none"
+
+    def accept(point, folder):
+        return Accepted(folder.name != refused)
+
+    best, left = latch_size.choose(outcomes, accept, tmp_path, 1.2)
+    assert best is (ranked[1] if first_refused else ranked[0])
+    assert left == ([ranked[0]] if first_refused else [])
+
+
+def test_every_point_refused_fails(at_root):
+    with pytest.raises(latch_size.SizeError, match="failed its acceptance runs: symmetric/switch/nmos: q stuck"):
+        latch_size.run(TABLES, choices=ONE, settings=TINY, refine=TINY, accept=lambda point, folder: Accepted(False))
 
 
 def test_point_that_misses_is_not_written(at_root, tiny, tmp_path, capsys):
@@ -136,4 +225,62 @@ def test_search_without_a_corner_table_fails_naming_it(at_root, tmp_path):
         if path.name != "sg13_lv_pmos.mos_ss.-40C.csv.gz":
             shutil.copy(path, tmp_path / path.name)
     with pytest.raises(latch_size.latch_model.ModelError, match=r"ss_cold: .*sg13_lv_pmos\.mos_ss\.-40C\.csv\.gz"):
-        latch_size.run(tmp_path, choices=ONE, settings=TINY)
+        latch_size.run(tmp_path, choices=ONE, settings=TINY, refine=TINY, accept=accept_all)
+
+
+def case_point(cases, name: str) -> dict:
+    import tomllib
+    table = tomllib.loads((cases / "latch_accept" / f"{name}.toml").read_text())
+    sizes = {role: latch_design.Size(**size) for role, size in table["sizes"].items()}
+    return latch_design.point(sizes, table["structure"], "test case", f"The {name} test case.\n")
+
+
+def test_point_the_models_like_but_its_runs_refuse_is_not_taken(at_root, cases, tmp_path):
+    # the stuck point scores better than the first cut on the models, but q stays low at ff_hot in its
+    # delay bench, so the sizer takes the first cut
+    limits, _ = latch_size.read_limits()
+    calibration, calibrated = latch_size.latch_calibrate.load()
+    margins = latch_size.read_margins(MARGINS, calibrated, "test")
+    tables = latch_size.lookup.Tables(TABLES)
+    outcomes = []
+    for name in ("first_cut", "stuck_q"):
+        point = case_point(cases, name)
+        predictions = latch_size.latch_model.predict(latch_size.latch_model.from_design(point, name), tables,
+                                                     calibration=calibration)
+        score, worst = latch_size.judge(predictions, limits, margins)
+        outcomes.append(latch_size.Outcome(latch_design.structure_of(point["device"]), np.zeros(1), score, worst,
+                                           {"design": point, "predictions": predictions}))
+    first_cut, stuck = outcomes
+    assert stuck.score < first_cut.score
+
+    # one structure's name names both folders, so each point gets its own
+    first_cut.structure = {**first_cut.structure, "sr": "nand_first_cut"}
+    best, refused = latch_size.choose(outcomes, latch_accept.accept, tmp_path, 1.2)
+    assert best is first_cut and refused == [stuck]
+    assert "ff_hot" in stuck.acceptance.reasons() and first_cut.acceptance.accepted
+
+
+def test_acceptance_that_cannot_run_stops_the_search(at_root, cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(latch_accept.shutil, "which", lambda name: None)
+    point = case_point(cases, "first_cut")
+    outcome = latch_size.Outcome({"sr": "nand", "tail": "switch", "stage2": "nmos"}, np.zeros(1), 1.0, {},
+                                 {"design": point})
+    with pytest.raises(latch_size.SizeError, match="could not run: signoff is not on PATH"):
+        latch_size.choose([outcome], latch_accept.accept, tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("simulated, taken", [(599.9, True), (600.1, False)])
+def test_point_whose_runs_lie_beyond_its_model_is_refused(tmp_path, simulated, taken):
+    class Ran(Accepted):
+        def record(self):
+            return {"ss_hot": {"delay_ps": simulated}, "ff_hot": {"delay_ps": 100.0}, "accepted": True}
+
+    predictions = {corner: latch_size.latch_model.Prediction(corner, figures={"delay_ps": 500.0})
+                   for corner in ("ff_hot", "ss_hot")}
+    outcome = latch_size.Outcome({"sr": "nand", "tail": "switch", "stage2": "nmos"}, np.zeros(1), 1.0, {},
+                                 {"design": {}, "predictions": predictions})
+    if taken:
+        assert latch_size.choose([outcome], lambda point, folder: Ran(), tmp_path, 1.2)[0] is outcome
+    else:
+        with pytest.raises(latch_size.SizeError, match="ss_hot: the delay bench gave 600.1 ps against 500.0 ps"):
+            latch_size.choose([outcome], lambda point, folder: Ran(), tmp_path, 1.2)

@@ -249,7 +249,7 @@ def test_report_of_a_small_study(cases, tmp_path, monkeypatch):
         (place / "spec" / "values.csv").write_text(rows)
 
     text = latch_study.report(study, folder, ROOT / "build" / "tables", "the test runs", None, "")
-    assert "| first_cut | tt | 6.67 / 9.36 = 0.71 **miss** | 420.6 / 529.6 = 0.79 |" in text
+    assert "| first_cut | tt | 5.99 / 9.36 = 0.64 **miss** | 421.8 / 529.6 = 0.80 |" in text
     assert "| symmetric | tt |" in text and "bench failed" in text
     assert "The noise bench gave no figure for symmetric at tt: lynx: no ones in 103 decisions" in text
     assert "## Offset sigma of each device group" not in text

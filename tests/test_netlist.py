@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -317,3 +318,36 @@ def test_view_folder_in_the_way_fails(project, tmp_path, capsys):
 def test_cell_name_with_folder_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="cell name '../sense_latch' is not a plain name"):
         netlist.write("../sense_latch", tmp_path, out=tmp_path / "views")
+
+
+def test_common_mode_of_the_point_reaches_every_bench(root):
+    point = netlist.load_design(root / "designs" / "sense_latch.toml")
+    point["design"]["common_mode"] = 0.87
+    views = netlist.render_point(point, "lowered", "sense_latch")
+    delay = views[Path("benches") / "delay.sp"]
+    assert "Vinn inn 0 0.87\n" in delay
+    assert "PWL(0 0.865 3.999n 0.865 4n 0.875 5.999n 0.875 6n 0.865)" in delay
+    for name, text in views.items():
+        if name.parent.name == "benches":
+            assert not re.search(r"(?<![\d.])0\.9(?![\d])", text), name
+
+
+def test_point_without_a_common_mode_keeps_0v9(root):
+    views = netlist.render(("sense_latch"), root)
+    assert "Vinn inn 0 0.9\n" in views[Path("benches") / "offset_mc.sp"]
+
+
+@pytest.mark.parametrize("value", [0.49, 1.11, "0.9", True])
+def test_common_mode_out_of_range_fails(root, value):
+    point = netlist.load_design(root / "designs" / "sense_latch.toml")
+    point["design"]["common_mode"] = value
+    with pytest.raises(netlist.NetlistError, match="common_mode must be a voltage"):
+        netlist.render_point(point, "point", "sense_latch")
+
+
+def test_point_views_are_written_beside_it(root, tmp_path):
+    point = netlist.load_design(root / "designs" / "sense_latch.toml")
+    written = netlist.write_point(point, tmp_path / "point.toml", "sense_latch", tmp_path)
+    assert Path("cells") / "sense_latch.spice" in written
+    assert (tmp_path / "benches" / "delay.sp").read_text() == (root / "benches" / "delay.sp").read_text().replace(
+        "designs/sense_latch.toml", (tmp_path / "point.toml").as_posix())

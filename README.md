@@ -24,15 +24,20 @@ On a fresh machine, `make` creates the virtual environment in `.venv`, builds th
 | `make ramp-schematic` | the slow-ramp offset of the schematic beside the last sign-off run's, in `reports/offset_ramp.md` |
 | `make offset-compare` | ramp against `offset_mc` on five mismatch samples at `tt` |
 | `make mc SAMPLES=200` | the `offset_mc` offset over more mismatch samples at every corner, in `reports/offset_mc.md`, outside CI |
-| `make bench-size` | CPU time of `lynx size latch --predict`: the tables of every corner loaded, then the first cut predicted 20 times |
-| `make size` | `lynx size latch --best`: the search over every structure, its summary, and its best point in `build/sizer/sense_latch.toml` |
+| `make bench-size` | CPU time of `lynx size latch --predict`: the tables of every corner loaded, then the first cut predicted 20 times, then the whole search with its acceptance runs |
+| `make size` | `lynx size latch --best`: the search over every structure, its acceptance runs and its point in `build/sizer/sense_latch.toml`, with the committed candidate's views in `build/sizer/views`, which sign-off holds equal to `designs/candidates` |
+| `make candidate` | the same search, its point and views written to `designs/candidates`, where they are committed |
+| `make candidate-runs ATTEMPT=N` | every bench of attempt N's point (`designs/studies/latch_attemptN.toml`) on the schematic at seven corners, with the stage order, outside CI |
+| `make candidate-report ATTEMPT=N` | `reports/sense_latch_candidate.md`, attempt N's predictions against those runs and the limits, named by `ATTEMPT_RUN` |
+| `make calibration` | `designs/sizer/latch_calibration.toml`, the models' factors fitted to every study and attempt run, named by `CALIBRATION_RUN` |
+| `make input-load` | input capacitance and kickback charge of the candidate at every corner, in `reports/input_load_candidate.md`, outside CI |
 | `make study-runs` | `signoff sim` of the study points of `designs/studies/$(STUDY).toml` (default `latch_models`) on the schematic, in `build/study`, outside CI |
 | `make structure-predictions` | `reports/latch_structures.md`, the first cut's sizes in each structure the sizer can choose, after `make study-runs STUDY=latch_structures` |
 | `make sizer-predictions` | `reports/sizer_predictions.md`, the latch models against the study runs and the last sign-off run, named by `STUDY_RUN` and `RUN` |
 | `make rate` | CPU time per clock cycle of the extracted latch, for the CI budget |
 | `make test` | pytest, the kit's KLayout LVS, every sign-off configuration, the energy check, the noise source check, the capacitance table, the schematic ramp and the offset comparison, then the pending list |
 
-`lynx size latch` searches the sizes and structure of the sense latch against the specification's limits with measured margins, and names the row that binds when no point meets every row. `lynx size latch --predict designs/sense_latch.toml` prints the offset, delay, energy, noise and area that the models of `doc/sizing.rst` give for a design point at every corner, from the tables alone.
+`lynx size latch` searches the sizes, structure and input common mode of the sense latch against the specification's limits with measured margins, simulates the point it takes with the `delay` bench at `ff_hot` and `ss_hot`, and names the row that binds when no point meets every row. `lynx size latch --predict designs/sense_latch.toml` prints the offset, delay, energy, noise and area that the models of `doc/sizing.rst` give for a design point at every corner, from the tables alone.
 
 ## Sign-off
 

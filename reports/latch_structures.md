@@ -10,24 +10,24 @@ is a miss.
 
 | Point | Corner | Offset sigma (mV) | Delay (ps) | Energy (fJ) | Noise, input pair (mV) |
 |---|---|---|---|---|---|
-| first_cut | tt | 6.67 / 9.36 = 0.71 **miss** | 420.6 / 529.6 = 0.79 | 213.1 / 234.8 = 0.91 | 0.452 / 0.509 = 0.89 |
-| first_cut | ff_hot | 11.1 / 11.3 = 0.99 | 338.5 / 458.3 = 0.74 **miss** | 215.3 / 261.9 = 0.82 | 0.686 / 0.557 = 1.23 |
-| first_cut | ss_hot | 7.25 / 9.64 = 0.75 | 546.1 / 667.3 = 0.82 | 210.5 / 232.8 = 0.90 | 0.551 / 0.649 = 0.85 |
-| symmetric | tt | 6.67 / 9.36 = 0.71 **miss** | 311.0 / 440.8 = 0.71 **miss** | 209.1 / 233.5 = 0.90 | 0.452 / 0.541 = 0.84 |
-| symmetric | ff_hot | 11.1 / 11.2 = 0.99 | 245.5 / 377.5 = 0.65 **miss** | 211.2 / 261.5 = 0.81 | 0.686 / 0.58 = 1.18 |
-| symmetric | ss_hot | 7.25 / 9.64 = 0.75 | 402.0 / 555.4 = 0.72 **miss** | 206.4 / 231.4 = 0.89 | 0.551 / 0.574 = 0.96 |
-| split | tt | 4.88 / 6.25 = 0.78 | 512.4 / 580.0 = 0.88 | 208.5 / 255.4 = 0.82 | 0.359 / 0.289 = 1.24 |
-| split | ff_hot | 7.66 / 7.60 = 1.01 | 398.3 / 504.2 = 0.79 | 216.4 / 281.9 = 0.77 | 0.554 / 0.314 = 1.77 **miss** |
-| split | ss_hot | 5.33 / 6.55 = 0.81 | 648.1 / 738.9 = 0.88 | 214.8 / 253.2 = 0.85 | 0.446 / 0.434 = 1.03 |
-| split_symmetric | tt | 4.88 / 6.25 = 0.78 | 402.9 / 491.0 = 0.82 | 204.5 / 254.0 = 0.81 | 0.359 / 0.266 = 1.35 **miss** |
-| split_symmetric | ff_hot | 7.66 / 7.58 = 1.01 | 305.3 / 425.5 = 0.72 **miss** | 212.3 / 281.2 = 0.75 | 0.554 / 0.496 = 1.12 |
-| split_symmetric | ss_hot | 5.33 / 6.55 = 0.81 | 504.0 / 626.8 = 0.80 | 210.8 / 251.7 = 0.84 | 0.446 / 0.436 = 1.02 |
-| pmos_stage2 | tt | 6.66 / 8.52 = 0.78 | 558.9 / 558.8 = 1.00 | 238.0 / 257.7 = 0.92 | 0.436 / 0.499 = 0.87 |
-| pmos_stage2 | ff_hot | 11.1 / 9.88 = 1.13 | 385.7 / 478.7 = 0.81 | 240.3 / 290.2 = 0.83 | 0.662 / 0.753 = 0.88 |
-| pmos_stage2 | ss_hot | 7.25 / 8.67 = 0.84 | 718.5 / 710.8 = 1.01 | 234.9 / 255.3 = 0.92 | 0.533 / 0.465 = 1.15 |
-| split_pmos | tt | 4.88 / 6.47 = 0.75 | 570.5 / 536.5 = 1.06 | 236.5 / 268.3 = 0.88 | 0.346 / 0.328 = 1.06 |
-| split_pmos | ff_hot | 7.66 / 7.32 = 1.05 | 389.2 / 454.1 = 0.86 | 244.1 / 299.8 = 0.81 | 0.535 / 0.373 = 1.43 **miss** |
-| split_pmos | ss_hot | 5.33 / 6.68 = 0.80 | 719.2 / 684.4 = 1.05 | 242.2 / 265.6 = 0.91 | 0.432 / 0.373 = 1.16 |
+| first_cut | tt | 5.99 / 9.36 = 0.64 **miss** | 421.8 / 529.6 = 0.80 | 212.2 / 234.8 = 0.90 | 0.442 / 0.509 = 0.87 |
+| first_cut | ff_hot | 9.20 / 11.3 = 0.82 | 338.6 / 458.3 = 0.74 **miss** | 214.2 / 261.9 = 0.82 | 0.665 / 0.557 = 1.20 |
+| first_cut | ss_hot | 6.46 / 9.64 = 0.67 **miss** | 547.7 / 667.3 = 0.82 | 209.7 / 232.8 = 0.90 | 0.539 / 0.649 = 0.83 |
+| symmetric | tt | 5.99 / 9.36 = 0.64 **miss** | 312.3 / 440.8 = 0.71 **miss** | 208.2 / 233.5 = 0.89 | 0.442 / 0.541 = 0.82 |
+| symmetric | ff_hot | 9.20 / 11.2 = 0.82 | 245.7 / 377.5 = 0.65 **miss** | 210.2 / 261.5 = 0.80 | 0.665 / 0.58 = 1.15 |
+| symmetric | ss_hot | 6.46 / 9.64 = 0.67 **miss** | 403.6 / 555.4 = 0.73 **miss** | 205.6 / 231.4 = 0.89 | 0.539 / 0.574 = 0.94 |
+| split | tt | 4.52 / 6.25 = 0.72 **miss** | 514.1 / 580.0 = 0.89 | 209.5 / 255.4 = 0.82 | 0.351 / 0.289 = 1.22 |
+| split | ff_hot | 6.48 / 7.60 = 0.85 | 399.3 / 504.2 = 0.79 | 216.9 / 281.9 = 0.77 | 0.538 / 0.314 = 1.71 **miss** |
+| split | ss_hot | 4.87 / 6.55 = 0.74 **miss** | 650.2 / 738.9 = 0.88 | 215.9 / 253.2 = 0.85 | 0.436 / 0.434 = 1.00 |
+| split_symmetric | tt | 4.52 / 6.25 = 0.72 **miss** | 404.6 / 491.0 = 0.82 | 205.5 / 254.0 = 0.81 | 0.351 / 0.266 = 1.32 **miss** |
+| split_symmetric | ff_hot | 6.48 / 7.58 = 0.85 | 306.4 / 425.5 = 0.72 **miss** | 212.9 / 281.2 = 0.76 | 0.538 / 0.496 = 1.08 |
+| split_symmetric | ss_hot | 4.87 / 6.55 = 0.74 **miss** | 506.1 / 626.8 = 0.81 | 211.9 / 251.7 = 0.84 | 0.436 / 0.436 = 1.00 |
+| pmos_stage2 | tt | 5.99 / 8.52 = 0.70 **miss** | 566.6 / 558.8 = 1.01 | 237.0 / 257.7 = 0.92 | 0.428 / 0.499 = 0.86 |
+| pmos_stage2 | ff_hot | 9.20 / 9.88 = 0.93 | 388.5 / 478.7 = 0.81 | 239.1 / 290.2 = 0.82 | 0.643 / 0.753 = 0.85 |
+| pmos_stage2 | ss_hot | 6.46 / 8.67 = 0.75 **miss** | 727.7 / 710.8 = 1.02 | 234.0 / 255.3 = 0.92 | 0.522 / 0.465 = 1.12 |
+| split_pmos | tt | 4.52 / 6.47 = 0.70 **miss** | 578.4 / 536.5 = 1.08 | 237.2 / 268.3 = 0.88 | 0.34 / 0.328 = 1.03 |
+| split_pmos | ff_hot | 6.47 / 7.32 = 0.88 | 393.2 / 454.1 = 0.87 | 244.3 / 299.8 = 0.81 | 0.52 / 0.373 = 1.39 **miss** |
+| split_pmos | ss_hot | 4.87 / 6.68 = 0.73 **miss** | 729.3 / 684.4 = 1.07 | 243.0 / 265.6 = 0.92 | 0.423 / 0.373 = 1.13 |
 
 Each cell is predicted / simulated = ratio.
 
@@ -35,10 +35,10 @@ Each cell is predicted / simulated = ratio.
 
 | Figure | Least ratio | Greatest ratio | Misses |
 |---|---|---|---|
-| offset sigma | 0.71 | 1.13 | 2 of 18 |
-| delay | 0.65 | 1.06 | 5 of 18 |
-| energy | 0.75 | 0.92 | 0 of 18 |
-| noise | 0.84 | 1.77 | 3 of 18 |
+| offset sigma | 0.64 | 0.93 | 12 of 18 |
+| delay | 0.65 | 1.08 | 5 of 18 |
+| energy | 0.76 | 0.92 | 0 of 18 |
+| noise | 0.82 | 1.71 | 3 of 18 |
 
 ## Direction of each change
 
@@ -52,22 +52,22 @@ first cut's figure, which is below what these models resolve.
 | symmetric | tt | +0 / +0.000617, within error | -110 / -88.8, right | -3.99 / -1.25, within error | +0 / +0.0316, within error |
 | symmetric | ff_hot | +0 / -0.048, within error | -92.9 / -80.8, right | -4.03 / -0.39, within error | +0 / +0.0232, within error |
 | symmetric | ss_hot | +0 / +0.000319, within error | -144 / -112, right | -4.06 / -1.4, within error | +0 / -0.0748, within error |
-| split | tt | -1.79 / -3.11, right | +91.9 / +50.4, right | -4.56 / +20.6, WRONG | -0.093 / -0.22, right |
-| split | ff_hot | -3.47 / -3.67, right | +59.8 / +45.9, right | +1.1 / +20, right | -0.132 / -0.243, right |
-| split | ss_hot | -1.92 / -3.09, right | +102 / +71.6, right | +4.33 / +20.4, right | -0.105 / -0.214, right |
-| split_symmetric | tt | -1.79 / -3.11, right | -17.6 / -38.5, right | -8.55 / +19.3, WRONG | -0.093 / -0.243, right |
-| split_symmetric | ff_hot | -3.47 / -3.69, right | -33.1 / -32.7, right | -2.93 / +19.3, WRONG | -0.132 / -0.0608, within error |
-| split_symmetric | ss_hot | -1.92 / -3.08, right | -42.1 / -40.4, right | +0.27 / +19, right | -0.105 / -0.213, right |
-| pmos_stage2 | tt | -0.000659 / -0.849, within error | +138 / +29.3, right | +24.9 / +22.9, right | -0.0156 / -0.0105, within error |
-| pmos_stage2 | ff_hot | -0.000541 / -1.39, within error | +47.2 / +20.5, right | +25.1 / +28.3, right | -0.0241 / +0.196, WRONG |
-| pmos_stage2 | ss_hot | -0.000634 / -0.97, within error | +172 / +43.5, right | +24.4 / +22.5, right | -0.0179 / -0.184, right |
-| split_pmos | tt | -1.79 / -2.89, right | +150 / +6.92, right | +23.4 / +33.5, right | -0.105 / -0.181, right |
-| split_pmos | ff_hot | -3.47 / -3.95, right | +50.7 / -4.18, within error | +28.8 / +37.9, right | -0.151 / -0.184, right |
-| split_pmos | ss_hot | -1.92 / -2.96, right | +173 / +17.1, right | +31.7 / +32.8, right | -0.119 / -0.275, right |
+| split | tt | -1.48 / -3.11, right | +92.3 / +50.4, right | -2.75 / +20.6, WRONG | -0.091 / -0.22, right |
+| split | ff_hot | -2.73 / -3.67, right | +60.7 / +45.9, right | +2.69 / +20, right | -0.128 / -0.243, right |
+| split | ss_hot | -1.59 / -3.09, right | +102 / +71.6, right | +6.27 / +20.4, right | -0.102 / -0.214, right |
+| split_symmetric | tt | -1.48 / -3.11, right | -17.2 / -38.5, right | -6.73 / +19.3, WRONG | -0.091 / -0.243, right |
+| split_symmetric | ff_hot | -2.73 / -3.69, right | -32.3 / -32.7, right | -1.33 / +19.3, WRONG | -0.128 / -0.0608, within error |
+| split_symmetric | ss_hot | -1.59 / -3.08, right | -41.6 / -40.4, right | +2.21 / +19, right | -0.102 / -0.213, right |
+| pmos_stage2 | tt | -0.000711 / -0.849, within error | +145 / +29.3, right | +24.8 / +22.9, right | -0.0147 / -0.0105, within error |
+| pmos_stage2 | ff_hot | -0.000607 / -1.39, within error | +49.9 / +20.5, right | +24.9 / +28.3, right | -0.0221 / +0.196, WRONG |
+| pmos_stage2 | ss_hot | -0.000688 / -0.97, within error | +180 / +43.5, right | +24.3 / +22.5, right | -0.0168 / -0.184, right |
+| split_pmos | tt | -1.48 / -2.89, right | +157 / +6.92, right | +25 / +33.5, right | -0.103 / -0.181, right |
+| split_pmos | ff_hot | -2.73 / -3.95, right | +54.6 / -4.18, within error | +30.1 / +37.9, right | -0.146 / -0.184, right |
+| split_pmos | ss_hot | -1.59 / -2.96, right | +182 / +17.1, right | +33.4 / +32.8, right | -0.116 / -0.275, right |
 
 ## Misses
 
-- Offset sigma: 2 outside 0.75 to 1.25, first_cut at tt (0.71), symmetric at tt (0.71). The model leaves out the precharge devices (taken as off while the input is integrated), the overlap of the ck1 edge with the start of integration, and the exact gain through which the latch nmos act.
-- Delay: 5 outside 0.75 to 1.25, first_cut at ff_hot (0.74), symmetric at tt (0.71), symmetric at ff_hot (0.65), symmetric at ss_hot (0.72), split_symmetric at ff_hot (0.72). The model leaves out input slopes beyond the effective-current step, the common-mode dip of the stage 1 outputs that slows stage 2, and the kickback of each stage on the one before.
+- Offset sigma: 12 outside 0.75 to 1.25, first_cut at tt (0.64), first_cut at ss_hot (0.67), symmetric at tt (0.64), symmetric at ss_hot (0.67), split at tt (0.72), split at ss_hot (0.74), split_symmetric at tt (0.72), split_symmetric at ss_hot (0.74), pmos_stage2 at tt (0.70), pmos_stage2 at ss_hot (0.75), split_pmos at tt (0.70), split_pmos at ss_hot (0.73). The model leaves out the precharge devices (taken as off while the input is integrated), the overlap of the ck1 edge with the start of integration, and the exact gain through which the latch nmos act.
+- Delay: 5 outside 0.75 to 1.25, first_cut at ff_hot (0.74), symmetric at tt (0.71), symmetric at ff_hot (0.65), symmetric at ss_hot (0.73), split_symmetric at ff_hot (0.72). The model leaves out input slopes beyond the effective-current step, the common-mode dip of the stage 1 outputs that slows stage 2, and the kickback of each stage on the one before.
 - Energy: Wrong way at split tt, split_symmetric tt, split_symmetric ff_hot. The model leaves out short-circuit current in the clock buffer and the SR latch, charge that the tail draws before regeneration, and bias-dependent capacitance beyond the two bias points.
-- Noise: 3 outside 0.75 to 1.25, split at ff_hot (1.77), split_symmetric at tt (1.35), split_pmos at ff_hot (1.43). Wrong way at pmos_stage2 ff_hot. The model leaves out the kit's excess channel noise (gamma is taken as 2/3), and the tail and precharge devices.
+- Noise: 3 outside 0.75 to 1.25, split at ff_hot (1.71), split_symmetric at tt (1.32), split_pmos at ff_hot (1.39). Wrong way at pmos_stage2 ff_hot. The model leaves out the kit's excess channel noise (gamma is taken as 2/3), and the tail and precharge devices.

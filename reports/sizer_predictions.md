@@ -2,7 +2,7 @@
 # Sense latch models against ngspice
 
 Each figure of `lynx size latch --predict` beside ngspice on the schematic, for the first cut and the design
-points of `designs/studies/latch_models.toml`, at tt, ff_hot, ss_hot. The simulated figures are signoff sim of every study point on the schematic on 2026-12-23, delay, energy and offset_mc from 05:18 to 05:40 (make study-runs, 8 cores), noise from 05:54 to 06:17, one corner to a run, with the noise bench's level moves, and the stage order at 07:15, in
+points of `designs/studies/latch_models.toml`, at tt, ff_hot, ss_hot. The simulated figures are signoff sim of every study point on the schematic on 2026-12-23, delay, energy and offset_mc from 05:18 to 05:40 (make study-runs, 8 cores), noise from 05:54 to 06:17, in
 `build/study/latch_models/<point>/sim` and, for noise, `noise_<corner>` beside it. Offset sigma is over 40
 mismatch samples with fixed seeds. Noise is the `noise` bench, which holds the input pair's noise only, so
 it is compared with the model's input-pair part. A ratio (predicted over simulated) outside 0.75 to 1.25
@@ -10,24 +10,24 @@ is a miss.
 
 | Point | Corner | Offset sigma (mV) | Delay (ps) | Energy (fJ) | Noise, input pair (mV) |
 |---|---|---|---|---|---|
-| first_cut | tt | 6.67 / 9.36 = 0.71 **miss** | 420.6 / 529.6 = 0.79 | 213.1 / 234.8 = 0.91 | 0.452 / 0.492 = 0.92 |
-| first_cut | ff_hot | 11.1 / 11.3 = 0.99 | 338.5 / 458.3 = 0.74 **miss** | 215.3 / 261.9 = 0.82 | 0.686 / 0.527 = 1.30 **miss** |
-| first_cut | ss_hot | 7.25 / 9.64 = 0.75 | 546.1 / 667.3 = 0.82 | 210.5 / 232.8 = 0.90 | 0.551 / 0.632 = 0.87 |
-| input_wide | tt | 5.78 / 8.42 = 0.69 **miss** | 420.0 / 529.4 = 0.79 | 231.0 / 264.4 = 0.87 | 0.394 / 0.371 = 1.06 |
-| input_wide | ff_hot | 9.91 / 10.3 = 0.96 | 335.2 / 458.9 = 0.73 **miss** | 234.3 / 296.5 = 0.79 | 0.602 / 0.411 = 1.47 **miss** |
-| input_wide | ss_hot | 6.39 / 8.92 = 0.72 **miss** | 541.4 / 667.3 = 0.81 | 229.6 / 262.2 = 0.88 | 0.483 / 0.448 = 1.08 |
-| latch_long | tt | 6.11 / 9.45 = 0.65 **miss** | 494.9 / 736.9 = 0.67 **miss** | 256.6 / 256.4 = 1.00 | 0.431 / 0.457 = 0.94 |
-| latch_long | ff_hot | 11.3 / 11.7 = 0.97 | 457.2 / 650.7 = 0.70 **miss** | 276.1 / 301.7 = 0.92 | 0.661 / bench failed |
-| latch_long | ss_hot | 6.81 / 10.1 = 0.68 **miss** | 670.9 / 949.3 = 0.71 **miss** | 259.5 / 254.2 = 1.02 | 0.533 / 0.455 = 1.17 |
-| tail_half | tt | 5.70 / 7.55 = 0.75 | 428.5 / 547.3 = 0.78 | 192.7 / 226.4 = 0.85 | 0.406 / 0.43 = 0.94 |
-| tail_half | ff_hot | 9.36 / 8.89 = 1.05 | 342.4 / 479.4 = 0.71 **miss** | 196.2 / 257.0 = 0.76 | 0.623 / bench failed |
-| tail_half | ss_hot | 6.26 / 7.98 = 0.78 | 556.8 / 693.2 = 0.80 | 191.8 / 225.1 = 0.85 | 0.501 / 0.562 = 0.89 |
-| clock_half | tt | 6.67 / 9.14 = 0.73 **miss** | 514.3 / 553.0 = 0.93 | 195.1 / 210.1 = 0.93 | 0.452 / 0.456 = 0.99 |
-| clock_half | ff_hot | 11.1 / 11.1 = 1.00 | 397.3 / 481.2 = 0.83 | 196.9 / 235.4 = 0.84 | 0.686 / 0.603 = 1.14 |
-| clock_half | ss_hot | 7.25 / 9.49 = 0.76 | 647.3 / 700.5 = 0.92 | 192.8 / 208.3 = 0.93 | 0.551 / 0.551 = 1.00 |
-| several | tt | 4.84 / 6.69 = 0.72 **miss** | 504.2 / 581.7 = 0.87 | 188.3 / 231.8 = 0.81 | 0.35 / 0.376 = 0.93 |
-| several | ff_hot | 8.11 / 7.99 = 1.02 | 389.4 / 500.7 = 0.78 | 192.4 / 263.8 = 0.73 **miss** | 0.54 / 0.225 = 2.40 **miss** |
-| several | ss_hot | 5.37 / 7.18 = 0.75 **miss** | 635.0 / 734.7 = 0.86 | 188.5 / 230.1 = 0.82 | 0.433 / 0.425 = 1.02 |
+| first_cut | tt | 5.99 / 9.36 = 0.64 **miss** | 421.8 / 529.6 = 0.80 | 212.2 / 234.8 = 0.90 | 0.442 / 0.492 = 0.90 |
+| first_cut | ff_hot | 9.20 / 11.3 = 0.82 | 338.6 / 458.3 = 0.74 **miss** | 214.2 / 261.9 = 0.82 | 0.665 / 0.527 = 1.26 **miss** |
+| first_cut | ss_hot | 6.46 / 9.64 = 0.67 **miss** | 547.7 / 667.3 = 0.82 | 209.7 / 232.8 = 0.90 | 0.539 / 0.632 = 0.85 |
+| input_wide | tt | 5.17 / 8.42 = 0.61 **miss** | 421.7 / 529.4 = 0.80 | 230.0 / 264.4 = 0.87 | 0.384 / 0.371 = 1.04 |
+| input_wide | ff_hot | 8.15 / 10.3 = 0.79 | 335.6 / 458.9 = 0.73 **miss** | 233.0 / 296.5 = 0.79 | 0.582 / 0.411 = 1.42 **miss** |
+| input_wide | ss_hot | 5.66 / 8.92 = 0.63 **miss** | 543.2 / 667.3 = 0.81 | 228.6 / 262.2 = 0.87 | 0.47 / 0.448 = 1.05 |
+| latch_long | tt | 5.42 / 9.45 = 0.57 **miss** | 493.8 / 736.9 = 0.67 **miss** | 254.8 / 256.4 = 0.99 | 0.423 / 0.457 = 0.93 |
+| latch_long | ff_hot | 8.73 / 11.7 = 0.75 **miss** | 453.1 / 650.7 = 0.70 **miss** | 273.3 / 301.7 = 0.91 | 0.643 / bench failed |
+| latch_long | ss_hot | 5.92 / 10.1 = 0.59 **miss** | 668.7 / 949.3 = 0.70 **miss** | 257.5 / 254.2 = 1.01 | 0.521 / 0.455 = 1.15 |
+| tail_half | tt | 5.19 / 7.55 = 0.69 **miss** | 430.4 / 547.3 = 0.79 | 192.1 / 226.4 = 0.85 | 0.397 / 0.43 = 0.92 |
+| tail_half | ff_hot | 7.80 / 8.89 = 0.88 | 343.3 / 479.4 = 0.72 **miss** | 195.5 / 257.0 = 0.76 | 0.604 / bench failed |
+| tail_half | ss_hot | 5.63 / 7.98 = 0.71 **miss** | 559.4 / 693.2 = 0.81 | 191.2 / 225.1 = 0.85 | 0.49 / 0.562 = 0.87 |
+| clock_half | tt | 5.99 / 9.14 = 0.66 **miss** | 516.0 / 553.0 = 0.93 | 194.2 / 210.1 = 0.92 | 0.442 / 0.456 = 0.97 |
+| clock_half | ff_hot | 9.20 / 11.1 = 0.83 | 398.3 / 481.2 = 0.83 | 195.9 / 235.4 = 0.83 | 0.665 / 0.603 = 1.10 |
+| clock_half | ss_hot | 6.46 / 9.49 = 0.68 **miss** | 649.3 / 700.5 = 0.93 | 191.9 / 208.3 = 0.92 | 0.539 / 0.551 = 0.98 |
+| several | tt | 4.38 / 6.69 = 0.66 **miss** | 505.9 / 581.7 = 0.87 | 187.7 / 231.8 = 0.81 | 0.341 / 0.376 = 0.91 |
+| several | ff_hot | 6.73 / 7.99 = 0.84 | 390.4 / 500.7 = 0.78 | 191.6 / 263.8 = 0.73 **miss** | 0.522 / 0.225 = 2.32 **miss** |
+| several | ss_hot | 4.81 / 7.18 = 0.67 **miss** | 637.0 / 734.7 = 0.87 | 187.9 / 230.1 = 0.82 | 0.422 / 0.425 = 0.99 |
 
 Each cell is predicted / simulated = ratio.
 
@@ -35,10 +35,10 @@ Each cell is predicted / simulated = ratio.
 
 | Figure | Least ratio | Greatest ratio | Misses |
 |---|---|---|---|
-| offset sigma | 0.65 | 1.05 | 8 of 18 |
+| offset sigma | 0.57 | 0.88 | 13 of 18 |
 | delay | 0.67 | 0.93 | 6 of 18 |
-| energy | 0.73 | 1.02 | 1 of 18 |
-| noise | 0.87 | 2.40 | 3 of 16 |
+| energy | 0.73 | 1.01 | 1 of 18 |
+| noise | 0.85 | 2.32 | 3 of 16 |
 
 ## Direction of each change
 
@@ -49,21 +49,21 @@ first cut's figure, which is below what these models resolve.
 
 | Point | Corner | Offset sigma (mV) | Delay (ps) | Energy (fJ) | Noise (mV) |
 |---|---|---|---|---|---|
-| input_wide | tt | -0.881 / -0.942, within error | -0.578 / -0.207, within error | +17.9 / +29.7, right | -0.0581 / -0.121, right |
-| input_wide | ff_hot | -1.23 / -0.943, within error | -3.22 / +0.65, within error | +19 / +34.6, right | -0.0834 / -0.116, within error |
-| input_wide | ss_hot | -0.863 / -0.714, within error | -4.75 / +0.044, within error | +19.1 / +29.4, right | -0.0685 / -0.184, right |
-| latch_long | tt | -0.558 / +0.0836, within error | +74.3 / +207, right | +43.5 / +21.6, right | -0.0209 / -0.0358, within error |
-| latch_long | ff_hot | +0.213 / +0.437, within error | +119 / +192, right | +60.9 / +39.9, right | -0.0243 / bench failed |
-| latch_long | ss_hot | -0.439 / +0.449, within error | +125 / +282, right | +49 / +21.4, right | -0.0185 / -0.178, right |
-| tail_half | tt | -0.967 / -1.81, within error | +7.89 / +17.7, right | -20.4 / -8.38, right | -0.0459 / -0.062, within error |
-| tail_half | ff_hot | -1.78 / -2.39, within error | +3.9 / +21.1, right | -19 / -4.84, right | -0.063 / bench failed |
-| tail_half | ss_hot | -0.999 / -1.66, within error | +10.6 / +26, right | -18.7 / -7.61, right | -0.0502 / -0.0705, within error |
-| clock_half | tt | +0 / -0.221, within error | +93.7 / +23.4, right | -18 / -24.6, right | +0 / -0.0368, within error |
-| clock_half | ff_hot | +0 / -0.172, within error | +58.9 / +22.9, right | -18.3 / -26.4, right | +0 / +0.0767, within error |
-| clock_half | ss_hot | +0 / -0.146, within error | +101 / +33.2, right | -17.7 / -24.4, right | +0 / -0.0816, within error |
-| several | tt | -1.83 / -2.68, right | +83.6 / +52.1, right | -24.8 / -2.96, right | -0.102 / -0.116, within error |
-| several | ff_hot | -3.02 / -3.28, right | +50.9 / +42.4, right | -22.8 / +1.93, within error | -0.146 / -0.301, right |
-| several | ss_hot | -1.89 / -2.46, within error | +88.9 / +67.4, right | -22 / -2.67, right | -0.118 / -0.207, right |
+| input_wide | tt | -0.82 / -0.942, within error | -0.114 / -0.207, within error | +17.8 / +29.7, right | -0.058 / -0.121, right |
+| input_wide | ff_hot | -1.05 / -0.943, within error | -3.07 / +0.65, within error | +18.8 / +34.6, right | -0.0833 / -0.116, within error |
+| input_wide | ss_hot | -0.802 / -0.714, within error | -4.54 / +0.044, within error | +18.9 / +29.4, right | -0.0683 / -0.184, right |
+| latch_long | tt | -0.573 / +0.0836, within error | +72 / +207, right | +42.5 / +21.6, right | -0.0197 / -0.0358, within error |
+| latch_long | ff_hot | -0.475 / +0.437, within error | +114 / +192, right | +59.1 / +39.9, right | -0.0224 / bench failed |
+| latch_long | ss_hot | -0.544 / +0.449, within error | +121 / +282, right | +47.8 / +21.4, right | -0.0175 / -0.178, right |
+| tail_half | tt | -0.804 / -1.81, within error | +8.66 / +17.7, right | -20.1 / -8.38, right | -0.045 / -0.062, within error |
+| tail_half | ff_hot | -1.4 / -2.39, within error | +4.64 / +21.1, right | -18.7 / -4.84, right | -0.0611 / bench failed |
+| tail_half | ss_hot | -0.83 / -1.66, within error | +11.7 / +26, right | -18.4 / -7.61, right | -0.0491 / -0.0705, within error |
+| clock_half | tt | +0 / -0.221, within error | +94.2 / +23.4, right | -18 / -24.6, right | +0 / -0.0368, within error |
+| clock_half | ff_hot | +0 / -0.172, within error | +59.7 / +22.9, right | -18.3 / -26.4, right | +0 / +0.0767, within error |
+| clock_half | ss_hot | +0 / -0.146, within error | +102 / +33.2, right | -17.7 / -24.4, right | +0 / -0.0816, within error |
+| several | tt | -1.61 / -2.68, right | +84.1 / +52.1, right | -24.6 / -2.96, right | -0.101 / -0.116, within error |
+| several | ff_hot | -2.47 / -3.28, right | +51.8 / +42.4, right | -22.6 / +1.93, within error | -0.144 / -0.301, right |
+| several | ss_hot | -1.65 / -2.46, within error | +89.3 / +67.4, right | -21.8 / -2.67, right | -0.117 / -0.207, right |
 
 ## Offset sigma of each device group
 
@@ -73,10 +73,10 @@ each, in `build/study/latch_models/first_cut.<group>/sim`, predicted / simulated
 | Group | tt | ff_hot | ss_hot |
 |---|---|---|---|
 | input | 3.46 / 4.08 | 3.60 / 4.45 | 3.52 / 4.19 |
-| latch_n | 5.47 / 6.07 | 10.1 / 7.05 | 6.09 / 6.08 |
-| latch_p | 1.57 / 0.838 | 2.99 / 1.97 | 1.79 / 0.998 |
+| latch_n | 4.67 / 6.07 | 8.04 / 7.05 | 5.16 / 6.08 |
+| latch_p | 1.45 / 0.838 | 2.66 / 1.97 | 1.64 / 0.998 |
 | precharge | 0 / 1.15 | 0 / 1.87 | 0 / 1.10 |
-| stage2 | 0.105 / 0.327 | 0.129 / 0.473 | 0.107 / 0.358 |
+| stage2 | 0.103 / 0.327 | 0.122 / 0.473 | 0.105 / 0.358 |
 | sr | 0 / 0.0221 (logs) | 0 / 0.0359 (logs) | 0 / 0.0221 (logs) |
 | root sum of squares / every group on | 7.46 / 9.36 | 8.78 / 11.27 | 7.54 / 9.64 |
 
@@ -101,22 +101,22 @@ with the wiring capacitance of `build/extracted/sense_latch.spice` added to each
 
 | Corner | Offset sigma (mV) | Delay (ps) | Energy (fJ) | Noise, input pair (mV) |
 |---|---|---|---|---|
-| tt | 6.67 / 7.76 = 0.86 | 608.7 / 619.3 = 0.98 | 304.9 / 281.6 = 1.08 | 0.372 / 0.454 = 0.82 |
-| tt_cold | 5.74 / 7.12 = 0.81 | 636.5 / 603.2 = 1.06 | 308.1 / 276.2 = 1.12 | 0.297 / 0.345 = 0.86 |
-| tt_hot | 8.83 / 8.84 = 1.00 | 590.5 / 653.0 = 0.90 | 303.9 / 294.0 = 1.03 | 0.505 / 0.469 = 1.08 |
-| ss_cold | 5.10 / 6.56 = 0.78 | 912.5 / 733.5 = 1.24 | 311.0 / 266.8 = 1.17 | 0.273 / 0.249 = 1.09 |
-| ss_hot | 7.25 / 8.14 = 0.89 | 773.0 / 796.9 = 0.97 | 302.1 / 282.3 = 1.07 | 0.454 / 0.484 = 0.94 |
-| ff_cold | 6.69 / 7.79 = 0.86 | 470.0 / 495.1 = 0.95 | 307.0 / 285.9 = 1.07 | 0.325 / 0.319 = 1.02 |
-| ff_hot | 11.1 / 9.61 = 1.16 | 459.1 / 539.6 = 0.85 | 306.3 / 307.2 = 1.00 | 0.566 / 0.503 = 1.13 |
+| tt | 5.99 / 7.76 = 0.77 | 611.5 / 619.3 = 0.99 | 303.8 / 281.6 = 1.08 | 0.364 / 0.454 = 0.80 |
+| tt_cold | 5.27 / 7.12 = 0.74 **miss** | 640.2 / 603.2 = 1.06 | 306.9 / 276.2 = 1.11 | 0.291 / 0.345 = 0.84 |
+| tt_hot | 7.60 / 8.84 = 0.86 | 592.9 / 653.0 = 0.91 | 302.6 / 294.0 = 1.03 | 0.491 / 0.469 = 1.05 |
+| ss_cold | 4.78 / 6.56 = 0.73 **miss** | 919.3 / 733.5 = 1.25 **miss** | 309.8 / 266.8 = 1.16 | 0.268 / 0.249 = 1.07 |
+| ss_hot | 6.46 / 8.14 = 0.79 | 776.4 / 796.9 = 0.97 | 301.0 / 282.3 = 1.07 | 0.444 / 0.484 = 0.92 |
+| ff_cold | 5.98 / 7.79 = 0.77 | 472.2 / 495.1 = 0.95 | 305.8 / 285.9 = 1.07 | 0.318 / 0.319 = 1.00 |
+| ff_hot | 9.20 / 9.61 = 0.96 | 460.9 / 539.6 = 0.85 | 304.9 / 307.2 = 0.99 | 0.548 / 0.503 = 1.09 |
 
 The extraction margin is the extracted figure of that run over the schematic figure of the first cut above.
 
 | Figure | Ratio range, extracted | Margin at tt | Margin at ff_hot | Margin at ss_hot |
 |---|---|---|---|---|
-| offset sigma | 0.78 to 1.16 | 0.83 | 0.85 | 0.84 |
-| delay | 0.85 to 1.24 | 1.17 | 1.18 | 1.19 |
-| energy | 1.00 to 1.17 | 1.20 | 1.17 | 1.21 |
-| noise | 0.82 to 1.13 | 0.92 | 0.96 | 0.76 |
+| offset sigma | 0.73 to 0.96 | 0.83 | 0.85 | 0.84 |
+| delay | 0.85 to 1.25 | 1.17 | 1.18 | 1.19 |
+| energy | 0.99 to 1.16 | 1.20 | 1.17 | 1.21 |
+| noise | 0.80 to 1.09 | 0.92 | 0.96 | 0.76 |
 
 The area model gives 285.8 um2 for the first cut. Its overhead factor is fitted to the
 committed layout, so this is the drawn area by construction and no test of the model. The
@@ -124,9 +124,9 @@ study points have no layout, so their area is not compared.
 
 ## Misses
 
-- Offset sigma: 8 outside 0.75 to 1.25, first_cut at tt (0.71), input_wide at tt (0.69), input_wide at ss_hot (0.72), latch_long at tt (0.65), latch_long at ss_hot (0.68), clock_half at tt (0.73), several at tt (0.72), several at ss_hot (0.75). The model leaves out the precharge devices (taken as off while the input is integrated), the overlap of the ck1 edge with the start of integration, and the exact gain through which the latch nmos act.
-- Delay: 6 outside 0.75 to 1.25, first_cut at ff_hot (0.74), input_wide at ff_hot (0.73), latch_long at tt (0.67), latch_long at ff_hot (0.70), latch_long at ss_hot (0.71), tail_half at ff_hot (0.71). The model leaves out input slopes beyond the effective-current step, the common-mode dip of the stage 1 outputs that slows stage 2, and the kickback of each stage on the one before.
+- Offset sigma: 15 outside 0.75 to 1.25, first_cut at tt (0.64), first_cut at ss_hot (0.67), input_wide at tt (0.61), input_wide at ss_hot (0.63), latch_long at tt (0.57), latch_long at ff_hot (0.75), latch_long at ss_hot (0.59), tail_half at tt (0.69), tail_half at ss_hot (0.71), clock_half at tt (0.66), clock_half at ss_hot (0.68), several at tt (0.66), several at ss_hot (0.67), first cut extracted at tt_cold (0.74), first cut extracted at ss_cold (0.73). The model leaves out the precharge devices (taken as off while the input is integrated), the overlap of the ck1 edge with the start of integration, and the exact gain through which the latch nmos act.
+- Delay: 7 outside 0.75 to 1.25, first_cut at ff_hot (0.74), input_wide at ff_hot (0.73), latch_long at tt (0.67), latch_long at ff_hot (0.70), latch_long at ss_hot (0.70), tail_half at ff_hot (0.72), first cut extracted at ss_cold (1.25). The model leaves out input slopes beyond the effective-current step, the common-mode dip of the stage 1 outputs that slows stage 2, and the kickback of each stage on the one before.
 - Energy: 1 outside 0.75 to 1.25, several at ff_hot (0.73). The model leaves out short-circuit current in the clock buffer and the SR latch, charge that the tail draws before regeneration, and bias-dependent capacitance beyond the two bias points.
-- Noise: 3 outside 0.75 to 1.25, first_cut at ff_hot (1.30), input_wide at ff_hot (1.47), several at ff_hot (2.40). The model leaves out the kit's excess channel noise (gamma is taken as 2/3), and the tail and precharge devices.
+- Noise: 3 outside 0.75 to 1.25, first_cut at ff_hot (1.26), input_wide at ff_hot (1.42), several at ff_hot (2.32). The model leaves out the kit's excess channel noise (gamma is taken as 2/3), and the tail and precharge devices.
 - The noise bench gave no figure for latch_long at ff_hot: lynx: build/study/latch_models/latch_long/noise_ff_hot/spec/noise/ff_hot/runs/decisions_2/run.log:618 and build/study/latch_models/latch_long/noise_ff_hot/spec/noise/ff_hot/runs/decisions_2/run.log:619: no ones in 103 decisions at -0.184221 mV, so that level gives no estimate
 - The noise bench gave no figure for tail_half at ff_hot: lynx: build/study/latch_models/tail_half/noise_ff_hot/spec/noise/ff_hot/runs/decisions_2/run.log:525 and build/study/latch_models/tail_half/noise_ff_hot/spec/noise/ff_hot/runs/decisions_2/run.log:526: no ones in 103 decisions at -0.172048 mV, so that level gives no estimate
