@@ -445,7 +445,9 @@ however far the rows are from their limits:
 - The ``ck2`` rule. Stage 1's difference at the 5 mV overdrive when stage 2's clock crosses mid
   supply must be at least ten times stage 2's own offset sigma. It uses the physical
   integration time and time constant, because the calibrated ones also carry the swing to the
-  rail and stage 2's own time.
+  rail and stage 2's own time. Stage 2's sigma carries the calibration's stage 2 factor (0.33 on
+  the sigma in the committed fit), which was fitted for stage 2's share of the input offset and
+  makes the rule looser than the physical sigma would.
 - The reset rule. Four half-swing times, C VDD / (2 I_eff), of the slowest precharge device of
   either stage must fit in the 0.95 ns low phase of the benches' 2 ns clock. It was added after
   attempt 1 below.

@@ -508,7 +508,8 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
 
     # The ck2 rule: stage 1's difference at the 5 mV overdrive when stage 2's clock rises, against ten
     # times stage 2's own offset sigma; a figure above 1 breaks it. It takes the physical integration and
-    # time constant, because the calibrated ones also carry the swing to the rail and stage 2's own time.
+    # time constant, because the calibrated ones also carry the swing to the rail and stage 2's own time,
+    # but stage 2's sigma with the calibration's stage 2 factor, which the fit sets for its referred share.
     at_clock = late - ck1 - one["integration"]
     built_up = OVERDRIVE * (one["gain"] * math.exp(at_clock / one["tau"]) if at_clock > 0
                             else one["gain"] * max(0.0, late - ck1) / one["integration"])

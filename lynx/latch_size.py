@@ -21,13 +21,11 @@ ACCEPT_FOLDER = Path("build/sizer/accept")
 
 MARGIN_KINDS = ("extraction", "model", "samples")
 
-# figures whose model margin is the calibration's own
-CALIBRATED = latch_calibrate.FIGURES
-
 # the corners the search evaluates; the chosen point is then predicted at all seven
 SEARCH_CORNERS = ("ff_hot", "ss_hot", "ss_cold")
 
-# variables of the search: role or group of roles, what is varied, and the range
+# Variables of the search: role or group of roles, what is varied, and the range. The common mode stops at
+# the preamp's floor of design review R11.
 VARIABLES = (
     ("input_w", ("s1_in",), "w", 1.0, 12.0),
     ("input_l", ("s1_in",), "l", 0.13, 1.0),
