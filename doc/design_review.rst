@@ -289,6 +289,12 @@ The latch models and their tests raised pytest from 79 s in the fresh-clone CI o
 decisions again only where a level gives no ones or no zeros, which the extracted first cut
 has not needed in any run so far.
 
+The sizer now runs in CI, with its acceptance runs, so that the committed candidate is rebuilt
+from the tables of the same run. In the fresh-clone CI of commit ed1c9f1 (8 cores, 2026-12-23,
+24 min 6 s in all) it took 245 s of wall time and 11.7 CPU minutes, most of it in the longer
+search of the two best structures, which use one core each; on two cores that is about six
+minutes more than before.
+
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
 offset benches took 2 min 45 s.

@@ -126,16 +126,17 @@ candidate and its views equal to what it writes.
 
 The candidate of 2026-12-23 (attempt 3 in the Sizing document) is a symmetric SR latch after a
 pmos stage 2 on the inverse of ``ck2``, with one current-limited stage 1 tail and an input
-common mode of 0.876 V. On the schematic at the seven corners
-(``reports/sense_latch_candidate.md``) its offset sigma is 4.5 mV to 7.5 mV, its delay 419 ps
+common mode of 0.876 V. On the schematic at the seven corners (``make candidate-runs ATTEMPT=3``
+of 2026-12-23, 12:31 to 12:45, in ``reports/sense_latch_candidate.md``) its offset sigma is 4.5 mV to 7.5 mV, its delay 419 ps
 to 678 ps and its energy 304 fJ to 381 fJ, so it misses the offset, delay and energy rows
 before extraction, and its predicted area of 345 um2 misses too. Attempt 2 (the same SR latch
-after an nmos stage 2 at 0.883 V) reached 4.4 mV to 5.3 mV, 449 ps to 708 ps and 282 fJ to
+after an nmos stage 2 at 0.883 V, ``make candidate-runs ATTEMPT=2`` of 11:56) reached 4.4 mV to 5.3 mV, 449 ps to 708 ps and 282 fJ to
 354 fJ. Neither becomes the design point, and the rows stay open.
 
 Both candidates let stage 2 decide before stage 1 more often than the first cut. With only
-stage 2's mismatch on, at 0.1 mV either side of ``inn`` (``stage_order`` bench, 40 samples,
-2026-12-23), the samples in which stage 2 ended opposite to stage 1 were as follows.
+stage 2's mismatch on, at 0.1 mV either side of ``inn`` (``stage_order`` bench, 40 samples, in
+``make candidate-runs ATTEMPT=2`` and ``ATTEMPT=3`` of 2026-12-23, and for the first cut the
+study run of 07:15 that day), the samples in which stage 2 ended opposite to stage 1 were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,7 @@ stage 2's mismatch on, at 0.1 mV either side of ``inn`` (``stage_order`` bench, 
      - 0
      - 4
 
-So the candidate does not keep the first cut's count, which the plan asks for. The ``ck2``
+So the candidate does not keep the first cut's count. The ``ck2``
 rule passed for both (0.10 or less at every corner) because it is taken at the 5 mV overdrive,
 where stage 1 has built up far more than at 0.1 mV, so it does not guard the order near the
 trip point. The noise bench also found one cycle in 103 at ``tt_cold`` and ``ss_cold`` in which

@@ -199,7 +199,7 @@ class Outcome:
 
 def judge(predictions: dict, limits: dict, margins: dict) -> tuple[float, dict[str, tuple[str, float]]]:
     """The largest share of its limit that any row takes, with its margins, and each row's worst corner.
-    The ck2 rule counts as a row whose limit is 1, with no margin."""
+    Each rule counts as a row whose limit is 1, with no margin."""
     worst = {}
     for figure in limits:
         worst[figure] = latch_model.worst(predictions, figure)
@@ -218,7 +218,7 @@ def share(worst: dict, limits: dict, margins: dict, figure: str) -> float:
 
 def binding(worst: dict, limits: dict, margins: dict) -> str:
     """The row that takes the largest share of its limit, the first in the limits file on a tie, and the
-    ck2 rule after every row."""
+    rules after every row."""
     shares = [(figure, share(worst, limits, margins, figure)) for figure in [*limits, *RULES] if figure in worst]
     best = shares[0]
     for figure, taken in shares[1:]:
@@ -330,6 +330,7 @@ def run(tables_folder: Path, limits_path: Path = LIMITS, margins_path: Path = MA
     calibration, calibrated = latch_calibrate.load(calibration_path)
     margins = read_margins(margins_path, calibrated, f"{calibration_path.as_posix()} ({calibration.run})")
     seed = seed_sizes(seed_path)
+    # a missing table folder fails here, before any process starts
     lookup.Tables(tables_folder)
     digest = tables_hash(tables_folder)
     settings = settings or SEARCH
@@ -379,7 +380,7 @@ def choose(searched: list[Outcome], accept, folder: Path, tolerance: float) -> t
     for index in ranked:
         outcome = searched[index]
         outcome.acceptance = accept(outcome.point["design"], folder / name_of(outcome.structure).replace("/", "_"))
-        broken = getattr(outcome.acceptance, "broken", lambda: None)()
+        broken = outcome.acceptance.broken()
         if broken:
             raise SizeError(f"the acceptance runs could not run: {broken}")
         if outcome.acceptance.accepted:

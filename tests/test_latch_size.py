@@ -25,6 +25,9 @@ class Accepted:
     def reason(self) -> str:
         return "q stuck at ff_hot" if not self.accepted else ""
 
+    def broken(self) -> str | None:
+        return None
+
 
 def accept_all(point, folder):
     return Accepted()
