@@ -78,7 +78,6 @@ def render(design_path: Path) -> tuple[str, str, dict]:
     design = netlist.load_design(design_path)
     netlist.check_design(design, design_path)
     values = netlist.context(design, design_path.as_posix())
-    values.setdefault("common_mode", predict.COMMON_MODE)
     env = netlist.environment()
     schematic = netlist.render_template(env, f"{values['cell']}.spice.j2", values)
     bench = netlist.render_template(env, TEMPLATE, values)

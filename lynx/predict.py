@@ -7,9 +7,9 @@ from collections import defaultdict
 from pathlib import Path
 
 from lynx import energy, kit, netlist, ngspice
+from lynx.design import COMMON_MODE  # noqa: F401
 
 VDD = 1.2
-COMMON_MODE = 0.9
 OVERDRIVE = 5e-3
 LOADS = {"q": 10e-15, "qb": 10e-15}
 
