@@ -22,9 +22,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 export PYTHON_EXE
 
-.PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports rate test \
+.PHONY: all netlists views tables bench-tables plots gds signoff klayout-lvs energy-check reports trust rate test \
 	captable ramp-schematic offset-compare mc noise-check bench-size study-runs sizer-predictions \
-	structure-predictions size candidate candidate-runs candidate-report calibration input-load
+	structure-predictions size design-point candidate-runs candidate-report calibration input-load input-load-extracted
 .DELETE_ON_ERROR:
 
 all: netlists tables gds signoff
@@ -53,27 +53,23 @@ bench-tables: $(BIN)/lynx
 # CPU time of the latch models: the tables of every corner, then the first cut predicted 20 times, then the
 # whole search with its acceptance runs
 bench-size: tables
-	$(BIN)/lynx size latch --predict designs/sense_latch.toml --bench 20
+	$(BIN)/lynx size latch --predict designs/first_cut.toml --bench 20
 	$(BIN)/lynx size latch --best --out build/sizer/bench/sense_latch.toml --accept-folder build/sizer/bench/accept \
 		--cores $(CORES) || test -f build/sizer/bench/sense_latch.toml
 
 # The sizer's search over every structure and its acceptance runs. The point goes to build/sizer whether or
-# not it meets every row, where sign-off holds the committed candidate equal to it; the candidate's views are
-# rendered again beside it for the same comparison.
-CANDIDATE = designs/candidates/sense_latch.toml
-
-size: build/sizer/sense_latch.toml build/sizer/views/cells/sense_latch.spice
+# not it meets every row, where sign-off holds the committed design point equal to it.
+size: build/sizer/sense_latch.toml
 
 build/sizer/sense_latch.toml: $(BIN)/lynx tables $(wildcard lynx/*.py) $(wildcard designs/sizer/*.toml) \
 		signoff/sense_latch.limits.toml
 	$(BIN)/lynx size latch --best --out $@ --accept-folder build/sizer/accept || test -f $@
 
-build/sizer/views/cells/sense_latch.spice: $(BIN)/lynx $(CANDIDATE)
-	$(BIN)/lynx netlist sense_latch --design $(CANDIDATE) --out build/sizer/views
-
-# the candidate from the sizer, with its views, written where they are committed
-candidate: $(BIN)/lynx tables
-	$(BIN)/lynx size latch --best --out $(CANDIDATE) --accept-folder build/sizer/accept || test -f $(CANDIDATE)
+# the sizer's point written as the design point, with its views
+design-point: $(BIN)/lynx tables
+	$(BIN)/lynx size latch --best --out designs/sense_latch.toml --accept-folder build/sizer/accept \
+		|| test -f designs/sense_latch.toml
+	$(BIN)/lynx netlist sense_latch
 
 # An attempt's point on the schematic at every corner, with stage 2's mismatch alone for the stage order,
 # outside CI; designs/studies/latch_attempt$(ATTEMPT).toml names the point.
@@ -90,11 +86,17 @@ candidate-report: $(BIN)/lynx
 		--run "$(ATTEMPT_RUN)" --out reports/sense_latch_candidate.md
 
 # input capacitance and kickback of a design point at every corner, for the preamp, outside CI
-LOAD_DESIGN ?= $(CANDIDATE)
+LOAD_DESIGN ?= designs/sense_latch.toml
 LOAD_REPORT ?= reports/input_load_candidate.md
 input-load: $(BIN)/lynx
 	$(BIN)/python -m lynx.input_load --design $(LOAD_DESIGN) --corners all --folder build/input_load \
 		--out $(LOAD_REPORT) --cores $(CORES)
+
+# the same on the extracted netlist, with the common mode and names of the design point, named by EXTRACTION_RUN
+EXTRACTION_RUN ?= signoff extract signoff/sense_latch.toml
+input-load-extracted: $(BIN)/lynx $(EXTRACTED)
+	$(BIN)/python -m lynx.input_load --design designs/sense_latch.toml --netlist $(EXTRACTED) --run "$(EXTRACTION_RUN)" \
+		--corners all --folder build/input_load_extracted --out reports/input_load_extracted.md --cores $(CORES)
 
 # the models' factors from the study runs and every attempt's runs, named by CALIBRATION_RUN
 CALIBRATION_RUN ?= the study runs in build/study
@@ -149,6 +151,11 @@ reports: $(BIN)/lynx $(EXTRACTED)
 		--load q=10f --load qb=10f --run "$(RUN)" --report reports/energy_check.md
 	$(BIN)/python -m lynx.predict --design designs/sense_latch.toml --netlist $(EXTRACTED) \
 		--out reports/sense_latch_predictions.md
+
+# the design point's predictions against the signoff run named by RUN, beside the first cut's, for doc/sense_latch.rst
+trust: $(BIN)/lynx
+	$(BIN)/python -m lynx.trust table --design designs/sense_latch.toml --folder $(SIGNOFF_DIR) \
+		--record reports/first_cut_signoff.toml --run "$(RUN)" --out doc/sense_latch_trust.rst
 
 # CPU time per clock cycle of the extracted latch, for the CI budget
 rate: $(BIN)/lynx $(EXTRACTED)

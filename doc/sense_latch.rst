@@ -6,14 +6,18 @@ decision on ``q`` and ``qb`` for the rest of the cycle. It has three stages, nam
 "Samplers, senselatch". Stage 1 is a StrongARM with an nmos input pair, a clocked nmos tail,
 cross-coupled nmos and pmos pairs, and pmos precharge devices on ``s1_bp``, ``s1_bn``,
 ``s1_xp`` and ``s1_xn``. Stage 2 is a smaller StrongARM driven by ``s1_xp`` and ``s1_xn``.
-Stage 3 is a NAND SR latch that keeps the decision while both StrongARM stages precharge
-during the low half of the clock.
+Stage 3 is an SR latch that keeps the decision while both StrongARM stages precharge during
+the low half of the clock.
 
-The block buffers its own clock. ``ck`` drives ``ck_b`` and then ``ck1`` for stage 1, and
-two inverters later ``ck1`` gives ``ck2`` for stage 2. The second pair of inverters is
-deliberately weak (``ck1b_n`` and ``ck2_p``), so that stage 2 fires only after stage 1 has
-built up its output. This is the fix of "Samplers, Testing, sim9" for a stage 2 that could
-otherwise decide before stage 1.
+The design point in ``designs/sense_latch.toml`` is written by ``lynx size latch``, which also
+chooses among eight structures. The point signed off now has a split stage 1 tail (a weak
+device on ``ck1`` and a strong one on ``ck2``), an nmos stage 2 on ``ck3``, and a symmetric SR
+latch: an inverter on each stage 2 output, a pull device on each output and a weak keeper
+driven from the other output. The block buffers its own clock, ``ck`` to ``ck_b``, ``ck1``,
+``ck1_b``, ``ck2``, ``ck2_b`` and ``ck3``, so that stage 2 fires only after stage 1 has built
+up its output. This is the fix of "Samplers, Testing, sim9" for a stage 2 that could otherwise
+decide before stage 1. The first cut, a NAND SR latch after one tail on ``ck1`` and stage 2 on
+``ck2``, is kept in ``designs/first_cut.toml`` as the reference of the studies.
 
 Ports
 -----
@@ -30,7 +34,7 @@ Ports
      - Sampling clock. The latch evaluates while it is high.
    * - ``inp``, ``inn``
      - input
-     - Differential input around a common mode of 0.9 V.
+     - Differential input around the design point's common mode (0.898 V).
    * - ``q``, ``qb``
      - output
      - Latched decision. ``q`` is high when ``inp`` is above ``inn``.
@@ -39,16 +43,17 @@ Ports
      - 1.2 V and ground.
 
 The schematic view ``cells/sense_latch.spice`` is one flat subcircuit. Its internal nets keep
-the names of "Samplers, Testing" (``s1_bp``, ``s1_xn``, ``s2_bp``, ``s3_nq`` and so on), and the
+the names of "Samplers, Testing" (``s1_bp``, ``s1_xn``, ``s2_bp``, ``s3_xpb`` and so on), and the
 ``[names]`` table of ``designs/sense_latch.toml`` maps every name of the reference document to
 the net of the block, for example ``s2_ap`` to ``s1_xp`` and ``s3_qbar`` to ``qb``.
 
-First design point
-------------------
+First cut
+---------
 
-The sizes in ``designs/sense_latch.toml`` are a first cut. They were chosen from the
-first-order offset, delay and energy equations of the plan before the device tables and the
-sizer exist, and they will be replaced by the sizer's. Widths are totals over the fingers.
+The first cut (``designs/first_cut.toml``) was chosen from the first-order offset, delay and
+energy equations of the architecture before the device tables and the sizer existed. It was
+laid out and signed off first, and its figures stand beside the sized point's in the trust
+table below. Widths are totals over the fingers.
 
 .. list-table::
    :header-rows: 1
@@ -115,125 +120,145 @@ With the kit's AVT of 3.9 mV um, each side of the input pair (6 um by 0.5 um) gi
 offset target. The length was kept at 0.5 um for delay. This is the main trade the sizer
 has to revisit.
 
-Sizer's candidate
------------------
+Design point
+------------
 
-``lynx size latch`` chooses the structure, the sizes and the input common mode, and its point
-is committed as ``designs/candidates/sense_latch.toml`` with its schematic and benches beside
-it. The signed-off views keep building from the first cut until the candidate is laid out. In
-CI the sizer runs again from the tables of the same run, and sign-off holds the committed
-candidate and its views equal to what it writes.
-
-The candidate of 2026-12-23 (attempt 3 in the Sizing document) is a symmetric SR latch after a
-pmos stage 2 on the inverse of ``ck2``, with one current-limited stage 1 tail and an input
-common mode of 0.876 V. On the schematic at the seven corners (``make candidate-runs ATTEMPT=3``
-of 2026-12-23, 12:31 to 12:45, in ``reports/sense_latch_candidate.md``) its offset sigma is 4.5 mV to 7.5 mV, its delay 419 ps
-to 678 ps and its energy 304 fJ to 381 fJ, so it misses the offset, delay and energy rows
-before extraction, and its predicted area of 345 um2 misses too. Attempt 2 (the same SR latch
-after an nmos stage 2 at 0.883 V, ``make candidate-runs ATTEMPT=2`` of 11:56) reached 4.4 mV to 5.3 mV, 449 ps to 708 ps and 282 fJ to
-354 fJ. Neither becomes the design point, and the rows stay open.
-
-Both candidates let stage 2 decide before stage 1 more often than the first cut. With only
-stage 2's mismatch on, at 0.1 mV either side of ``inn`` (``stage_order`` bench, 40 samples, in
-``make candidate-runs ATTEMPT=2`` and ``ATTEMPT=3`` of 2026-12-23, and for the first cut the
-study run of 07:15 that day), the samples in which stage 2 ended opposite to stage 1 were as follows.
+``make design-point`` runs ``lynx size latch`` and writes its point to ``designs/sense_latch.toml``
+with the schematic and benches. In CI the sizer runs again from the tables of the same run, and
+sign-off holds the committed point equal to what it writes. The point of 2026-12-23 (attempt 4 in
+the Sizing document, ``make size`` of 19:35, 186 s wall on 8 cores) was refused nothing of its own
+structure. Its two ``delay`` runs on the schematic gave 375.7 ps at ``ff_hot`` and 549.9 ps at
+``ss_hot``, within the model margin of the prediction. Two points with an nmos stage 2 and one tail
+scored better in the models and were refused, their ``ff_hot`` delays 1.5 times the prediction.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 15 15 10 20
 
-   * - Point
-     - ``ff_hot``, +0.1 mV
-     - ``ff_hot``, -0.1 mV
-     - ``ss_cold``, +0.1 mV
-     - ``ss_cold``, -0.1 mV
-   * - First cut
-     - 2
-     - 0
-     - 0
-     - 0
-   * - Attempt 2
-     - 7
-     - 13
-     - 2
+   * - Devices
+     - W (um)
+     - L (um)
+     - Fingers
+     - Count
+   * - Input pair units ``s1_in_{p,n}_{a,b}``
+     - 6.54
+     - 0.41
+     - 4
+     - 4
+   * - Input pair dummies
+     - 1.635
+     - 0.41
      - 1
-   * - Candidate (attempt 3)
-     - 5
-     - 7
-     - 0
+     - 4
+   * - Stage 1 tail on ``ck1`` / late tail on ``ck2``
+     - 2.7 / 6.54
+     - 0.185 / 0.13
+     - 2 / 4
+     - 1 / 1
+   * - Stage 1 latch nmos / pmos
+     - 4.02 / 4.86
+     - 0.14 / 0.16
+     - 3
+     - 2 / 2
+   * - Stage 1 precharge
+     - 1.465
+     - 0.13
+     - 1
+     - 4
+   * - Stage 2 tail and input pair
+     - 1.17
+     - 0.13
+     - 2
+     - 3
+   * - Stage 2 latch nmos and pmos
+     - 0.6
+     - 0.13
+     - 2
+     - 4
+   * - SR latch inverters, nmos / pmos
+     - 0.495 / 0.985
+     - 0.13
+     - 1
+     - 4
+   * - SR latch pull devices, nmos / pmos
+     - 0.985 / 1.97
+     - 0.13
+     - 1
+     - 4
+   * - SR latch keepers
+     - 0.3
+     - 1.0
+     - 1
      - 4
 
-So the candidate does not keep the first cut's count. The ``ck2``
-rule passed for both (0.10 or less at every corner) because it is taken at the 5 mV overdrive,
-where stage 1 has built up far more than at 0.1 mV, so it does not guard the order near the
-trip point. The noise bench also found one cycle in 103 at ``tt_cold`` and ``ss_cold`` in which
-``q`` had not decided by the end of the 2.5 ns clock (``q - qb`` at 5 % of VDD at about
-0.28 mV of input), so the candidate gave no noise figure there. Both misses are for the next
-attempt: the ``ck2`` rule at the noise level of the input, and a resolution-time rule.
+Three limits of the layout were taught to the sizer before this search, because the earlier
+candidate could not be drawn as it stood. An input unit takes an even number of fingers, so
+that it starts and ends on a source. Every finger width and length lies on the kit's 5 nm
+grid. No finger is narrower than a contacted diffusion (0.3 um), because the kit's PCell draws a
+narrower one as a dog bone whose source and drain the kit's own LVS leaves unconnected (a single
+0.155 um device drawn alone extracts with both diffusions floating). The keepers are therefore
+0.3 um by 1.0 um, with the W/L of the 0.15 um by 0.5 um keepers of the structure study. Each
+change moved the search to another structure, from the earlier candidate's pmos stage 2 with one
+tail to a split tail, first with a pmos and then with an nmos stage 2.
+
+The stage order runs and the schematic runs of every bench (``make candidate-runs``) were not
+made for this point. Its figures come from the signed-off runs below.
 
 Preamp interface
 ----------------
 
-The preamp must hold the latch inputs at the candidate's common mode of 0.876 V, 6 mV above
-its floor of about 0.87 V (design review R11), and drive the load below. The figures are from
-``make input-load`` on the candidate's schematic (``reports/input_load_candidate.md``,
-2026-12-23): the capacitance that a 2 mV step of one input sees within 150 ps late in the reset
-phase and after the decision, and the charge each input source delivers from the clock's
-rising edge to its falling edge at 5 mV of overdrive. The charge returns during reset, so the
-net charge over a cycle is under 0.05 fC.
+The preamp must hold the latch inputs at the design point's common mode of 0.898 V and drive
+the load below. The figures are from ``make input-load-extracted`` on the extracted netlist of the
+design point's layout (``reports/input_load_extracted.md``, ``signoff extract`` of 2026-12-23
+21:49, run at 21:55): the capacitance that a 2 mV step of one input sees within 150 ps late in
+the reset phase and after the decision, and the larger of the two inputs' charges from the
+clock's rising edge to its falling edge at 5 mV of overdrive. The charge returns during reset.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 28 28 28
 
    * - Corner
-     - Reset (fF)
-     - Decided (fF)
+     - Reset, ``inp`` / ``inn`` (fF)
+     - Decided, ``inp`` / ``inn`` (fF)
      - Charge per decision (fC)
-     - Differential charge, peak (fC)
    * - tt
-     - 20.0
-     - 85.8
-     - 46.3
-     - 0.49
+     - 22.93 / 22.62
+     - 70.13 / 70.04
+     - 36.34
    * - tt_cold
-     - 20.0
-     - 87.5
-     - 44.8
-     - 0.55
+     - 22.94 / 22.63
+     - 71.09 / 70.98
+     - 35.13
    * - tt_hot
-     - 20.3
-     - 83.0
-     - 49.2
-     - 0.43
+     - 23.16 / 22.85
+     - 68.91 / 68.82
+     - 38.73
    * - ss_cold
-     - 19.6
-     - 84.2
-     - 39.8
-     - 0.55
+     - 22.73 / 22.43
+     - 68.79 / 68.68
+     - 31.58
    * - ss_hot
-     - 20.1
-     - 79.7
-     - 44.1
-     - 0.43
+     - 23.03 / 22.72
+     - 66.66 / 66.57
+     - 35.10
    * - ff_cold
-     - 20.3
-     - 91.1
-     - 50.1
-     - 0.55
+     - 23.13 / 22.82
+     - 73.56 / 73.44
+     - 38.97
    * - ff_hot
-     - 20.5
-     - 86.4
-     - 54.6
-     - 0.45
+     - 23.31 / 23.00
+     - 71.30 / 71.20
+     - 42.55
 
-Each input draws about 40 fC to 55 fC in every decision, mostly common mode, and seven latches
-share each preamp output in the slice. The first cut presents 8.5 fF to 8.9 fF in reset and
-36 fF to 40 fF once decided, and draws 18 fC to 25 fC (``reports/input_load_first_cut.md``). The
-reset figure was checked at ``tt`` against the gate capacitance summed from the device tables
-with the floating tail in series (10.1 fF against 8.6 fF measured for the first cut, in
-``tests/test_input_load.py``). The bench drives the inputs from ideal sources, so the preamp's
-output impedance and the common-mode dip it causes (design review R20) are for the slice bench.
+Each input draws 31 fC to 43 fC in every decision, mostly common mode, and seven latches share
+each preamp output in the slice. ``inn`` carries 0.3 fF less than ``inp`` in reset, and the
+differential charge at the end of a decision is up to 2.7 fC at its peak (``ff_hot``). At ``tt``
+the capacitance with the clock stopped (22.4 fF) was held against the gate capacitance of the
+devices on ``inp`` at the bench's operating point plus the wiring on ``inp`` (23.9 fF), a ratio
+of 0.94. The first cut's extracted layout presented 12.1 fF to 12.6 fF in reset and 38 fF to
+42 fF once decided. The bench drives the inputs from ideal sources, so the preamp's output
+impedance and the common-mode dip it causes (design review R20) are for the slice bench.
 
 Layout
 ------
@@ -243,10 +268,19 @@ Layout
 through the input pair. Every device of the p half has its twin on the n half, and every
 wire on one side has its mirror on the other. The input pair is a cross-quad of
 source-drain-source units, ``s1_in_p_a`` and ``s1_in_n_a`` over ``s1_in_n_b`` and
-``s1_in_p_b``, with dummies at both row ends. The rows, from the bottom, are a substrate tie,
-the stage 1 tail, the two rows of the cross-quad, the stage 1 latch nmos, the stage 1 pmos,
-a well tie, the stage 2 pmos and nmos, a substrate tie, the SR latch with the clock buffer
-in its nmos and pmos rows, and a well tie. Metal2 runs across and Metal3 up.
+``s1_in_p_b``, with dummies at both row ends. The rows, from the bottom, are a well tie, the
+clock buffer's pmos and nmos, a substrate tie, the stage 1 tail with the late tail beside it,
+the two rows of the cross-quad, the stage 1 latch nmos, the stage 1 pmos, a well tie, the
+stage 2 rows, a substrate tie, the SR latch's nmos and pmos, and a well tie. The stage 2 row that
+holds the tail, the input pair and the latch devices of the same kind sits next to the rail its
+tail draws from, so an nmos stage 2 puts its pmos row under its nmos row and a pmos stage 2 the
+other way round. Metal2 runs across and Metal3 up. The clock buffer under the tail keeps
+``ck1`` and ``ck2`` short. The stage 2 clock rises on two mirrored columns between the ``s1_bp``
+and input columns and joins the axis under the stage 2 well tie.
+
+The sized point's layout is 13.32 um by 39.94 um, 532 um2, against 286 um2 for the first cut
+and a limit of 300 um2. The cross-quad alone is 10.75 um wide, and the split tail adds two clock
+inverters and a row pair under the tail, so the area row misses by 77 %.
 
 Where a p net and its n twin must cross the axis, they cannot be mirror images of each
 other, so the layout keeps their surroundings alike instead.
@@ -284,10 +318,39 @@ the upper row to -3.25 mV. With both swapped, ``s1_bn`` takes the upper track in
 and the offset is -0.15 mV to -0.05 mV at every corner, which is the layout in the
 repository now.
 
+Trust table
+-----------
+
+Every figure the sizer predicted for the design point is held here against the signed-off
+figure after extraction, at every corner, with the first cut's beside it. The fragment is
+written by ``make trust`` from the sign-off run that it names.
+
+.. include:: sense_latch_trust.rst
+
+The offset, delay, energy and noise models held within the sizer's margins at every corner after
+extraction: the greatest ratios are 1.19 for the offset (``ff_cold``, margin 1.52), 1.30 for the
+delay (``ff_hot``, margin 1.43) and 1.29 for the energy (``ff_hot``, margin 1.39). The area
+model is the listed miss. Its overhead factor was fitted to the first cut's floor plan, and the
+sized point's layout is 1.46 times its prediction against a margin of 1.0. The factor is not refit
+yet, and the search was not run again with it, so the next point will still be chosen with an
+area model that is too low. The models predict every row but the systematic offset, which
+stayed at 0.55 mV to 0.65 mV after extraction.
+
+Over 200 mismatch samples (``make mc SAMPLES=200`` of 2026-12-23, 21:46 to 22:06, on the same
+layout, ``reports/offset_mc.md``) the offset sigma is 5.17 mV (``ss_cold``) to 7.08 mV
+(``ff_hot``), against 7.34 mV at ``ff_hot`` from the 40 samples of sign-off, and the mean offset
+of the samples is +1.0 mV to +1.2 mV at every corner.
+
+``make reports`` was run for the design point on the same sign-off run. The energy hand check
+(``reports/energy_check.md``) gives 384.9 fJ against 436.8 fJ at ``tt``, a ratio of 1.14. The
+first-order equations of ``reports/sense_latch_predictions.md`` still take the first cut's
+structure (one tail on ``ck1``, stage 2 on ``ck2`` and the NAND latch), so for the sized point
+they are a comparison of that structure's equations only.
+
 Results
 -------
 
-Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22, ended 18:32 (signoff 1.6c), on
+The results below are of the first cut, as signed off on 2026-12-22. Run A is ``signoff run signoff/sense_latch.toml`` of 2026-12-22, ended 18:32 (signoff 1.6c), on
 the layout with ``s1_bn`` on the upper drain tracks, which simulates the benches on the
 extracted RC netlist. Run B is ``signoff sim
 signoff/sense_latch.toml delay --schematic`` and the same for ``energy``, on the same day.

@@ -529,10 +529,23 @@ models corrected from what the runs showed.
        pmos stage 2 was taken, score 2.06.
      - 7.50 mV (``ff_hot``), 678 ps (``ss_hot``), 381 fJ (``ff_hot``), 0.45 mV systematic
      - Offset predicted at 0.90 to 1.02, delay at 0.82 to 1.11, energy at 0.89 to 1.10. The
-       pmos stage 2 costs offset and energy against attempt 2 for 30 ps. This is the committed
-       candidate.
+       pmos stage 2 costs offset and energy against attempt 2 for 30 ps. It could not be
+       drawn as it stood (five fingers to an input unit, widths off the kit's grid, 0.155 um
+       keepers).
+   * - 4
+     - The layout's limits in the search: even finger counts for the input units, sizes on
+       the 5 nm grid, no finger under 0.3 um, keepers 0.3 um by 1.0 um. Two nmos-stage-2
+       points refused (``ff_hot`` delay 1.5 times the prediction), the symmetric SR latch with
+       a split tail and an nmos stage 2 taken, score 2.05, common mode 0.898 V.
+     - After extraction: 7.34 mV (``ff_hot``), 723 ps (``ss_hot``), 475 fJ (``ff_hot``),
+       0.65 mV systematic, 532 um2
+     - The design point, laid out and signed off (the sense latch document, Trust table). The
+       grid and finger limits alone moved the search from the pmos stage 2 with one tail to a
+       split tail with a pmos stage 2, and the keeper limit on to an nmos stage 2.
 
-No point of any structure meets every row, in any attempt. With the models of attempt 3 the best
+No point of any structure meets every row, in any attempt. Attempt 4 is the first to be laid
+out, and its signed-off figures are held against its predictions in the trust table of the
+sense latch document. With the models of attempt 3 the best
 score of the eight structures is 1.70, and the best schematic figures of the three attempts are
 5.34 mV of offset sigma, 678 ps and 354 fJ at their worst corners, before extraction, which
 added 17 % to 22 % to the first cut's delay and energy. The rows move against each other along

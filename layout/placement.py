@@ -21,6 +21,7 @@ M1_AROUND_VIA = 50
 M2_WIDTH = 200
 M2_SPACE = 210
 M2_AROUND_VIA = 50
+M1_PAD_HALF = 160
 M2_PAD_LONG = 500   # with the 290 nm side, just over the least Metal2 area
 GRID = 5
 
@@ -30,7 +31,7 @@ def nm(microns):
 
 
 def snap(value):
-    return GRID * round(value / GRID)
+    return int(GRID * round(value / GRID))
 
 
 class Sheet:
@@ -45,6 +46,7 @@ class Sheet:
         self.pcells = {}
 
     def box(self, layer, left, bottom, right, top, both=False):
+        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
         left, right = sorted((left, right))
         bottom, top = sorted((bottom, top))
         self.top.shapes(self.layer[layer]).insert(db.Box(left, bottom, right, top))
@@ -74,7 +76,7 @@ class Sheet:
         return found
 
     def label(self, metal, text, x, y):
-        self.top.shapes(self.layer[f"{metal}_label"]).insert(db.Text(text, db.Trans(x, y)))
+        self.top.shapes(self.layer[f"{metal}_label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
 
     def pin(self, metal, text, x, y, size=200):
         """A labelled pin shape on a wire that is already drawn there."""
@@ -85,7 +87,8 @@ class Sheet:
     def via1(self, x, y, both=False):
         half, pad = VIA // 2, VIA // 2 + M1_AROUND_VIA
         self.box("via1", x - half, y - half, x + half, y + half, both)
-        self.box("metal1", x - pad, y - pad, x + pad, y + pad, both)
+        # wider than the via needs, so that a pad on the strip of a short device still has the least Metal1 area
+        self.box("metal1", x - M1_PAD_HALF, y - pad, x + M1_PAD_HALF, y + pad, both)
         self.box("metal2", x - pad, y - pad, x + pad, y + pad, both)
 
     def via2(self, x, y, both=False):
@@ -135,12 +138,13 @@ class Device:
         self.activ_box = activ[0]
         for box in activ[1:]:
             self.activ_box += box
-        self.origin = (x - self.activ_box.left, y - self.activ_box.bottom)
+        self.origin = (snap(x - self.activ_box.left), snap(y - self.activ_box.bottom))
         sheet.place(cell, *self.origin)
         move = db.Trans(*self.origin)
         self.activ_box = self.activ_box.transformed(move)
+        # a channel narrower than a contact is drawn as a dog bone, whose strips stop 20 nm inside the active area
         strips = sorted({(box.left, box.right) for box in sheet.shapes_of(cell, "metal1")
-                         if box.height() >= self.activ_box.height()})
+                         if box.height() >= self.activ_box.height() - 40})
         self.strips = [(left + move.disp.x, right + move.disp.x) for left, right in strips]
         fingers = sorted({(box.left, box.right) for box in sheet.shapes_of(cell, "gatpoly")})
         self.fingers = [(left + move.disp.x, right + move.disp.x) for left, right in fingers]

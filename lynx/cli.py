@@ -254,7 +254,7 @@ def parser() -> argparse.ArgumentParser:
     size.add_argument("--tables", default=str(kit.BUILD / tables.TABLES), help="folder of the device tables")
     size.add_argument("--netlist", help="extracted netlist whose wiring capacitance is added to each net")
     size.add_argument("--report", help="write the tables here as well")
-    size.add_argument("--out", default="designs/candidates/sense_latch.toml", help="design point the search writes")
+    size.add_argument("--out", default="designs/sense_latch.toml", help="design point the search writes")
     size.add_argument("--best", action="store_true", help="write the best point even where it misses a row")
     size.add_argument("--limits", default=str(latch_size.LIMITS), help="the specification's limits")
     size.add_argument("--margins", default=str(latch_size.MARGINS), help="measured margins of each figure")

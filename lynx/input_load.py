@@ -2,13 +2,14 @@
 
 import argparse
 import datetime
+import hashlib
 import re
 import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lynx import kit, netlist, ngspice, predict
+from lynx import extraction, kit, netlist, ngspice, predict, textfile
 
 TEMPLATE = "input_load.sp.j2"
 BENCH = "input_load.sp"
@@ -19,6 +20,7 @@ PHASES = ("stopped", "reset", "held")
 FREQUENCIES = ("30meg", "100meg", "300meg")
 WINDOWS = ("150ps", "300ps")
 NETS = ("s1_tail", "s1_bp", "s1_bn")
+PROBED = (*NETS, "s1_xp", "s1_xn")
 
 # The AC capacitance at 30 and 300 MHz may differ from the one at 100 MHz by FLAT, and the step with the
 # clock stopped from the AC one by AGREE. Over the longer window a step's capacitance may move by
@@ -28,6 +30,11 @@ FLAT = 0.02
 AGREE = 0.05
 SETTLED = 0.10
 DECIDED = 0.5
+
+# On an extracted netlist, inp's capacitance with the clock stopped must lie within HAND of the gate
+# capacitance of the devices on inp at the operating point plus the wiring on inp, which catches a
+# factor of 2 either way.
+HAND = (0.75, 1.25)
 
 LABEL = re.compile(r"^\s*(\w+)\s*=")
 
@@ -45,6 +52,38 @@ class Load:
     differential: dict[str, float]
     peak: dict[str, float]
     period: float
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+
+
+@dataclass
+class Extracted:
+    source: Path
+    copy: Path
+    digest: str
+    run: str
+    gates: list[Device]
+    wiring: float
+
+
+@dataclass
+class Hand:
+    corner: str
+    gates: float
+    wiring: float
+    measured: float
+
+    @property
+    def total(self) -> float:
+        return self.gates + self.wiring
+
+    @property
+    def ratio(self) -> float:
+        return self.measured / self.total
 
 
 def figure_names() -> list[str]:
@@ -73,18 +112,22 @@ def greatest(values: dict, magnitude: bool = False) -> tuple:
 
 # bench and decks
 
-def render(design_path: Path) -> tuple[str, str, dict]:
-    """The schematic and the bench of a design point, and the values they were rendered with."""
+def point(design_path: Path) -> dict:
     design = netlist.load_design(design_path)
     netlist.check_design(design, design_path)
-    values = netlist.context(design, design_path.as_posix())
+    return netlist.context(design, design_path.as_posix())
+
+
+def render(design_path: Path, extracted: Extracted | None = None) -> tuple[str, str, dict]:
+    """The schematic and the bench of a design point, and the values they were rendered with."""
+    values = {**point(design_path), "extracted": extracted}
     env = netlist.environment()
     schematic = netlist.render_template(env, f"{values['cell']}.spice.j2", values)
     bench = netlist.render_template(env, TEMPLATE, values)
     return schematic, bench, values
 
 
-def deck(bench: str, schematic: Path, corner: str) -> str:
+def deck(bench: str, cell: Path, corner: str) -> str:
     if corner not in predict.CORNERS:
         raise InputLoadError(f"unknown corner {corner!r}, expected one of {', '.join(predict.CORNERS)}")
     process, temperature = predict.CORNERS[corner]
@@ -95,7 +138,7 @@ def deck(bench: str, schematic: Path, corner: str) -> str:
         *kit.corner_lines(process),
         f".temp {temperature}",
         f".param vdd={predict.VDD:g}",
-        f".include {schematic.resolve()}",
+        f".include {cell.resolve()}",
         body,
     ])
 
@@ -112,13 +155,76 @@ def corners_of(text: str) -> list[str]:
     return corners
 
 
+# extracted netlist
+
+def node_names(path: Path) -> set[str]:
+    """Every node of the netlist as written, before its pieces are merged into nets."""
+    names = set()
+    for _, line in extraction.logical_lines(path):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" or fields[0][0].lower() in "rcx":
+            names.update(field for field in fields[1:] if "=" not in field)
+    return names
+
+
+def take_extracted(source: Path, values: dict, folder: Path, run: str) -> Extracted:
+    """The extracted netlist, checked against the design point and copied into the run folder."""
+    text = textfile.read(source, "extracted netlist", "a SPICE netlist", InputLoadError)
+    try:
+        cell = extraction.read(source)
+        nodes = node_names(source)
+    except extraction.ExtractedError as error:
+        raise InputLoadError(str(error)) from None
+
+    # the bench connects the ports in the design point's order
+    design = values["source"]
+    if cell.name != values["cell"]:
+        raise InputLoadError(f"{source}: no subcircuit {values['cell']}, which {design} names, only {cell.name}")
+    if cell.ports != list(values["ports"]):
+        raise InputLoadError(f"{source}: subcircuit {cell.name} has the ports {' '.join(cell.ports)}, "
+                             f"and {design} has {' '.join(values['ports'])}")
+
+    # nets that the bench probes inside each copy
+    for role in PROBED:
+        node = values["names"].get(role)
+        if node is None:
+            raise InputLoadError(f"{design}: [names] has no {role}, which the bench probes")
+        if node not in nodes:
+            raise InputLoadError(f"{source}: subcircuit {cell.name} has no node {node}, which the bench probes "
+                                 f"as {role}")
+
+    # devices and wiring on inp, for the hand check
+    gates = []
+    for instance in cell.instances:
+        if "inp" not in instance.nodes:
+            continue
+        if len(instance.nodes) != 4 or instance.nodes.count("inp") != 1 or instance.nodes[1] != "inp":
+            raise InputLoadError(f"{instance.where}: inp reaches a terminal other than a gate, which the hand "
+                                 f"check leaves out: {instance.text!r}")
+        gates.append(Device(instance.text.split()[0].lower(), instance.model.lower()))
+    if not gates:
+        raise InputLoadError(f"{source}: no device has its gate on inp")
+    wiring = sum(capacitor.value for capacitor in cell.capacitors
+                 if capacitor.first != capacitor.second and "inp" in (capacitor.first, capacitor.second))
+
+    copy = folder / "extracted" / f"{cell.name}.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text, encoding="utf-8")
+    digest = hashlib.sha256(text.encode("utf-8")).hexdigest()
+    return Extracted(source, copy, digest, run, gates, wiring)
+
+
+def gate_names(extracted: Extracted | None) -> list[str]:
+    return [f"gate_{device.name}" for device in extracted.gates] if extracted else []
+
+
 # figures
 
-def read(text: str, where: Path | str) -> dict[str, float]:
+def read(text: str, where: Path | str, extra: list[str] | None = None) -> dict[str, float]:
     """Every figure of the bench from its log, or an error naming the first one missing or unreadable."""
     ngspice.check_log(text, Path(where))
     measures = ngspice.parse_measures(text, where)
-    wanted = figure_names()
+    wanted = figure_names() + (extra or [])
     known = set(wanted)
     for number, line in enumerate(text.splitlines(), 1):
         label = LABEL.match(line)
@@ -181,22 +287,45 @@ def judge(corner: str, figures: dict[str, float], where: Path | str) -> Load:
     return Load(corner, figures, capacitance, charge, differential, peak, period)
 
 
+def hand_check(extracted: Extracted, load: Load) -> Hand:
+    """inp's capacitance with the clock stopped against its gates at the operating point and its wiring."""
+    hand = Hand(load.corner, sum(load.figures[name] for name in gate_names(extracted)), extracted.wiring * 1e15,
+                load.figures["c_stopped_inp_up_100meg"])
+    if not hand.gates > 0:
+        raise InputLoadError(f"{load.corner}: the gates on inp take {hand.gates:g} fF at the operating point, "
+                             "not a capacitance")
+    lowest, highest = HAND
+    if not lowest <= hand.ratio <= highest:
+        raise InputLoadError(f"{load.corner}: inp takes {hand.measured:.2f} fF with the clock stopped, and its gates "
+                             f"and wiring make {hand.total:.2f} fF by hand, a ratio of {hand.ratio:.3f}, "
+                             f"outside {lowest} to {highest}")
+    return hand
+
+
 # runs
 
-def simulate(design_path: Path, corners: list[str], folder: Path, cores: int) -> tuple[dict, list[Load]]:
-    schematic_text, bench, values = render(design_path)
-    schematic = folder / "cells" / f"{values['cell']}.spice"
+def simulate(design_path: Path, corners: list[str], folder: Path, cores: int, source: Path | None = None,
+             run: str = "") -> tuple[dict, list[Load]]:
+    """The load at each corner, on the schematic of the design point or on the extracted netlist source."""
+    extracted = None if source is None else take_extracted(source, point(design_path), folder, run)
+    schematic_text, bench, values = render(design_path, extracted)
     bench_path = folder / "benches" / BENCH
-    for path, text in ((schematic, schematic_text), (bench_path, bench)):
+    written = [(bench_path, bench)]
+    if extracted is None:
+        cell = folder / "cells" / f"{values['cell']}.spice"
+        written.append((cell, schematic_text))
+    else:
+        cell = extracted.copy
+    for path, text in written:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
 
-    jobs = [ngspice.Job(corner, deck(bench, schematic, corner), raw=False) for corner in corners]
+    jobs = [ngspice.Job(corner, deck(bench, cell, corner), raw=False) for corner in corners]
     runs = ngspice.run_all(jobs, folder, workers=cores)
     loads = []
-    for corner, run in zip(corners, runs):
-        where = run.folder / ngspice.LOG
-        loads.append(judge(corner, read(run.log, where), where))
+    for corner, result in zip(corners, runs):
+        where = result.folder / ngspice.LOG
+        loads.append(judge(corner, read(result.log, where, gate_names(extracted)), where))
     return values, loads
 
 
@@ -205,15 +334,30 @@ def signed(value: float) -> str:
 
 
 def report(values: dict, loads: list[Load], design_path: Path, folder: Path, command: str,
-           day: datetime.date) -> str:
+           day: datetime.date, hand: Hand | None = None) -> str:
     method = values["design"].get("method", "")
-    point = f"`{design_path.as_posix()}`" + (f" ({method})" if method else "")
-    lines = [
-        f"<!-- generated by lynx.input_load from {design_path.as_posix()}; do not edit -->",
-        "# Sense latch input load",
-        "",
-        f"Schematic of {point}, run on {day.isoformat()} with `{command}`.",
-        f"The bench is `{(folder / 'benches' / BENCH).as_posix()}`.",
+    design = f"`{design_path.as_posix()}`" + (f" ({method})" if method else "")
+    bench = (folder / "benches" / BENCH).as_posix()
+    extracted = values["extracted"]
+    if extracted is None:
+        lines = [
+            f"<!-- generated by lynx.input_load from {design_path.as_posix()}; do not edit -->",
+            "# Sense latch input load",
+            "",
+            f"Schematic of {design}, run on {day.isoformat()} with `{command}`.",
+            f"The bench is `{bench}`.",
+        ]
+    else:
+        source = extracted.source.as_posix()
+        lines = [
+            f"<!-- generated by lynx.input_load from {design_path.as_posix()} and {source}; do not edit -->",
+            "# Sense latch input load, extracted",
+            "",
+            f"Extracted netlist `{source}` (sha256 {extracted.digest[:12]}) from {extracted.run},",
+            f"with the common mode and net names of {design}, run on {day.isoformat()} with `{command}`.",
+            f"The bench is `{bench}`, on the copy of the netlist in `{extracted.copy.as_posix()}`.",
+        ]
+    lines += [
         "",
         f"The inputs sit at a common mode of {float(values['common_mode']):g} V with inp 5 mV above or below inn,",
         "on the clock of the delay bench. Capacitance is the charge that a 2 mV step of one input draws within",
@@ -248,6 +392,23 @@ def report(values: dict, loads: list[Load], design_path: Path, folder: Path, com
     ]
     lines += ["", "Greatest over the corners: " + ", ".join(
         f"{name} {value:.2f} {unit} at {corner}" for name, (corner, value), unit in items) + ".", ""]
+
+    if hand is not None:
+        lowest, highest = HAND
+        lines += [
+            "## Hand check",
+            "",
+            f"At {hand.corner}, inp's capacitance with the clock stopped is held against the gate capacitance of the "
+            f"{len(extracted.gates)} devices",
+            "whose gate is on inp, at the operating point of the bench (cgg with both overlaps), plus every wiring",
+            f"capacitor on inp in the extracted netlist. The ratio must lie between {lowest} and {highest}.",
+            "",
+            "| Corner | Gates on inp (fF) | Wiring on inp (fF) | Hand sum (fF) | Clock stopped (fF) | Ratio |",
+            "|---|---|---|---|---|---|",
+            f"| {hand.corner} | {hand.gates:.2f} | {hand.wiring:.2f} | {hand.total:.2f} | {hand.measured:.2f} "
+            f"| {hand.ratio:.2f} |",
+            "",
+        ]
     return "\n".join(lines)
 
 
@@ -255,6 +416,8 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m lynx.input_load", description=__doc__)
     parser.add_argument("--design", required=True, help="design point of the sense latch")
+    parser.add_argument("--netlist", help="extracted netlist, simulated in place of the design point's schematic")
+    parser.add_argument("--run", help="the run that made the extracted netlist, named in the report")
     parser.add_argument("--corners", default="all", help="all, or corners with commas between them")
     parser.add_argument("--folder", default="build/input_load", help="run folder")
     parser.add_argument("--out", help="write the table here as well")
@@ -266,9 +429,16 @@ def main(argv: list[str] | None = None) -> int:
         kit.clear_output(out)
         if arguments.cores < 1:
             raise InputLoadError(f"--cores must be 1 or more, not {arguments.cores}")
+        if arguments.netlist and not arguments.run:
+            raise InputLoadError("--netlist needs --run, naming the run that made the extracted netlist")
+        if arguments.run and not arguments.netlist:
+            raise InputLoadError("--run names the run that made the extracted netlist, and no --netlist is given")
         design_path, folder = Path(arguments.design), Path(arguments.folder)
-        values, loads = simulate(design_path, corners_of(arguments.corners), folder, arguments.cores)
-        text = report(values, loads, design_path, folder, command, datetime.date.today())
+        source = Path(arguments.netlist) if arguments.netlist else None
+        values, loads = simulate(design_path, corners_of(arguments.corners), folder, arguments.cores, source,
+                                 arguments.run or "")
+        hand = None if source is None else hand_check(values["extracted"], loads[0])
+        text = report(values, loads, design_path, folder, command, datetime.date.today(), hand)
         if out:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)

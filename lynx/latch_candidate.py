@@ -6,7 +6,7 @@ from pathlib import Path
 
 from lynx import design, latch_model, latch_size, latch_study, offsets
 
-CANDIDATE = Path("designs/candidates/sense_latch.toml")
+CANDIDATE = Path("designs/sense_latch.toml")
 STUDY = Path("designs/studies/latch_candidate.toml")
 FOLDER = Path("build/study/latch_candidate")
 REPORT = Path("reports/sense_latch_candidate.md")

@@ -54,6 +54,14 @@ RULES = {
 # a finger of about this width, in um
 FINGER = 1.5
 
+# The kit's drawing grid and the narrowest finger the layout draws, in um: a contacted diffusion, because the
+# kit's PCell draws a narrower one as a dog bone whose source and drain its LVS does not connect.
+GRID = 0.005
+MIN_FINGER = 0.3
+
+# roles the layout draws as units that start and end on a source: the input pair's units of the cross-quad
+SOURCE_ENDED = ("s1_in",)
+
 # settings of scipy's differential evolution, fixed so that the same tables give the same point: a short
 # search of every structure, then a longer one of the best few from where the short one ended
 SEARCH = {"popsize": 4, "maxiter": 10, "seed": 11, "tol": 0.0, "polish": False, "init": "sobol"}
@@ -131,8 +139,18 @@ def variables(structure: dict) -> tuple:
     return VARIABLES + ((LATE_TAIL,) if structure["tail"] == "split" else ())
 
 
-def fingers(width: float) -> int:
+def fingers(width: float, role: str = "") -> int:
+    """Fingers of about FINGER each; a source-ended unit takes an even count of at least FINGER each."""
+    if role in SOURCE_ENDED:
+        return 2 * max(1, int(width // (2 * FINGER)))
     return max(1, round(width / FINGER))
+
+
+def on_grid(size: latch_design.Size) -> latch_design.Size:
+    """The size with its length and finger width on the kit's drawing grid, so that the layout can draw it."""
+    finger = max(MIN_FINGER, round(size.w / size.ng / GRID) * GRID)
+    length = round(size.l / GRID) * GRID
+    return latch_design.Size(round(finger * size.ng, 3), round(length, 3), size.ng)
 
 
 def delaying(structure: dict) -> list[str]:
@@ -165,15 +183,17 @@ def sizes_at(x: np.ndarray, structure: dict, seed: dict[str, latch_design.Size])
         if key == "scale":
             for role in groups[targets]:
                 size = sizes[role]
-                width = max(size.w * value, 0.15 * size.ng)
+                width = max(size.w * value, MIN_FINGER * size.ng)
                 sizes[role] = latch_design.Size(round(width, 3), size.l, size.ng)
             continue
         for role in targets:
             size = sizes[role]
             if key == "w":
-                sizes[role] = latch_design.Size(round(value, 3), size.l, fingers(value))
+                sizes[role] = latch_design.Size(round(value, 3), size.l, fingers(value, role))
             else:
                 sizes[role] = latch_design.Size(size.w, round(value, 3), size.ng)
+
+    sizes = {role: on_grid(size) for role, size in sizes.items()}
 
     # the row-end dummies of the cross-quad take one finger of the input units
     unit = sizes["s1_in"]

@@ -1,3 +1,4 @@
+import hashlib
 import tomllib
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 from lynx import input_load, lookup, netlist, ngspice, predict
 
-DESIGN = "designs/sense_latch.toml"
+DESIGN = "designs/first_cut.toml"
 
 # hand check: measured over hand sum must lie within these, which a factor of 2 either way misses
 LOWEST, HIGHEST = 0.75, 1.25
@@ -320,3 +321,191 @@ def test_report_names_the_run_and_every_corner(root):
                        "| +0.00 / +0.00 | -0.80 / -0.80 | -0.03 |")
     assert len(rows) == 2
     assert "held capacitance 40.00 fF at ss_hot" in text
+
+
+# extracted netlist
+
+SMALL = "input_load/small.spice"
+SMALL_GATES = [input_load.Device("x0", "sg13_lv_nmos"), input_load.Device("x1", "sg13_lv_nmos")]
+
+
+def extracted_case(cases, tmp_path, old: str = "", new: str = "") -> Path:
+    text = (cases / SMALL).read_text()
+    if old:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    return path
+
+
+def test_extracted_netlist_is_copied_with_its_gates_and_wiring(root, cases, tmp_path):
+    source = cases / SMALL
+    extracted = input_load.take_extracted(source, input_load.point(root / DESIGN), tmp_path / "run", "a run")
+    assert extracted.gates == SMALL_GATES
+    assert extracted.wiring == pytest.approx(1.5e-15)
+    assert extracted.copy == tmp_path / "run" / "extracted" / "sense_latch.spice"
+    assert extracted.copy.read_bytes() == source.read_bytes()
+    assert extracted.digest == hashlib.sha256(source.read_bytes()).hexdigest()
+    assert (extracted.source, extracted.run) == (source, "a run")
+
+
+PORTS = ".subckt sense_latch ck inp inn q qb vdd vss\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (PORTS, ".subckt sense_amp ck inp inn q qb vdd vss\n",
+     "no subcircuit sense_latch, which .*first_cut.toml names, only sense_amp"),
+    (PORTS, ".subckt sense_latch ck inp inn q qb vss vdd\n",
+     "has the ports ck inp inn q qb vss vdd, and .*first_cut.toml has ck inp inn q qb vdd vss"),
+    (PORTS, ".subckt sense_latch ck inp inn q qb vdd\n", "has the ports ck inp inn q qb vdd, and"),
+    (PORTS, ".subckt sense_latch ck inp inn q qb vdd vss en\n", "has the ports ck inp inn q qb vdd vss en, and"),
+    (PORTS, "", r"no \.subckt, expected one subcircuit"),
+    (".ends sense_latch\n", ".ends sense_latch\n.subckt other a b\n.ends other\n", "a second subcircuit"),
+    (".ends sense_latch\n", "", "subcircuit sense_latch has no .ends"),
+    ("Cw0 inp__t0 vss 0.5f", "Cw0 inp__t0 vss 5", "above 1 pF"),
+    # the hub of the tail's pieces, which the bench probes
+    ("s1_tail s1_tail__", "s1_tail__t3 s1_tail__", "sense_latch has no node s1_tail, which the bench probes"),
+    (" inp__t", " inn__t", "no device has its gate on inp"),
+    ("X4 s1_xn s1_xp s1_bn vss", "X4 s1_xn s1_xp inp__t0 vss", "inp reaches a terminal other than a gate"),
+])
+def test_bad_extracted_netlist_fails(root, cases, tmp_path, old, new, message):
+    path = extracted_case(cases, tmp_path, old, new)
+    with pytest.raises(input_load.InputLoadError, match=message):
+        input_load.take_extracted(path, input_load.point(root / DESIGN), tmp_path / "run", "a run")
+    assert not (tmp_path / "run" / "extracted").exists()
+
+
+def test_design_point_without_a_probed_name_fails(root, cases, tmp_path):
+    values = input_load.point(root / DESIGN)
+    values["names"] = {name: net for name, net in values["names"].items() if name != "s1_xp"}
+    with pytest.raises(input_load.InputLoadError, match=r"first_cut.toml: \[names\] has no s1_xp, which the bench"):
+        input_load.take_extracted(cases / SMALL, values, tmp_path / "run", "a run")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--netlist", "tests/cases/input_load/none.spice", "--run", "a run"],
+     "extracted netlist missing: tests/cases/input_load/none.spice"),
+    (["--netlist", f"tests/cases/{SMALL}"], "--netlist needs --run"),
+    (["--run", "a run"], "no --netlist is given"),
+])
+def test_extracted_run_that_cannot_start_fails_and_leaves_no_report(root, tmp_path, monkeypatch, capsys,
+                                                                    arguments, message):
+    monkeypatch.chdir(root)
+    out = tmp_path / "load.md"
+    out.write_text("an earlier table\n")
+    assert input_load.main(["--design", DESIGN, *arguments, "--corners", "tt", "--folder", str(tmp_path / "run"),
+                            "--out", str(out), "--cores", "1"]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_wrong_ports_fail_from_the_command(root, cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    path = extracted_case(cases, tmp_path, "q qb vdd vss\n", "qb q vdd vss\n")
+    assert input_load.main(["--design", DESIGN, "--netlist", str(path), "--run", "a run", "--corners", "tt",
+                            "--folder", str(tmp_path / "run"), "--cores", "1"]) == 1
+    assert "has the ports ck inp inn qb q vdd vss, and designs/first_cut.toml has" in capsys.readouterr().err
+
+
+def extracted_small(cases) -> input_load.Extracted:
+    return input_load.Extracted(cases / SMALL, Path("run/extracted/sense_latch.spice"), "ab" * 32, "a run",
+                                SMALL_GATES, 1.5e-15)
+
+
+def test_extracted_bench_reads_the_gates_on_inp(root, cases):
+    bench = input_load.render(root / DESIGN, extracted_small(cases))[1]
+    vector = "@n.xup.x1.nsg13_lv_nmos"
+    assert bench.splitlines()[0].endswith(f"on the extracted netlist {(cases / SMALL).as_posix()}")
+    assert f"let gate_x1 = 1e15 * ({vector}[cgg] + {vector}[cgsol] + {vector}[cgdol])\n" in bench
+    assert 'echo "gate_x0 = $&gate_x0"\n' in bench
+    assert "gate_" not in input_load.render(root / DESIGN)[1]
+
+
+def test_missing_gate_figure_fails():
+    figures = {**round_figures(), "gate_x0": 4.1}
+    with pytest.raises(ngspice.MeasureError, match="ngspice printed no gate_x1"):
+        input_load.read(log_text(figures), "run.log", ["gate_x0", "gate_x1"])
+
+
+# hand check of an extracted netlist: gates 6.8 fF and wiring 1.5 fF make 8.3 fF, the round capacitance
+
+def hand_load(measured: float, gate: float = 3.4) -> input_load.Load:
+    figures = {**round_figures(), "gate_x0": gate, "gate_x1": gate, "c_stopped_inp_up_100meg": measured}
+    return input_load.Load("tt", figures, {}, {}, {}, {}, 0.0)
+
+
+def test_round_hand_check_passes(cases):
+    hand = input_load.hand_check(extracted_small(cases), hand_load(8.3))
+    assert (hand.corner, hand.gates, hand.wiring, hand.measured) == ("tt", 6.8, pytest.approx(1.5), 8.3)
+    assert hand.ratio == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratio", [0.751, 1.249])
+def test_hand_check_just_inside_passes(cases, ratio):
+    input_load.hand_check(extracted_small(cases), hand_load(8.3 * ratio))
+
+
+@pytest.mark.parametrize("ratio, shown", [(0.749, "0.749"), (1.251, "1.251"), (0.5, "0.500"), (2.0, "2.000")])
+def test_hand_check_past_a_limit_fails(cases, ratio, shown):
+    with pytest.raises(input_load.InputLoadError, match=f"make 8.30 fF by hand, a ratio of {shown}, outside 0.75"):
+        input_load.hand_check(extracted_small(cases), hand_load(8.3 * ratio))
+
+
+def test_hand_check_without_gate_capacitance_fails(cases):
+    with pytest.raises(input_load.InputLoadError, match="the gates on inp take 0 fF at the operating point"):
+        input_load.hand_check(extracted_small(cases), hand_load(8.3, gate=0.0))
+
+
+def test_extracted_report_names_the_netlist_and_the_hand_check(root, cases):
+    extracted = extracted_small(cases)
+    values = input_load.render(root / DESIGN, extracted)[2]
+    loads = [input_load.judge("tt", round_figures(), "run.log")]
+    hand = input_load.hand_check(extracted, hand_load(8.3))
+    text = input_load.report(values, loads, Path(DESIGN), Path("build/input_load_extracted"),
+                             "python -m lynx.input_load", input_load.datetime.date(2026, 1, 2), hand)
+    lines = text.splitlines()
+    source = (cases / SMALL).as_posix()
+    assert lines[0] == f"<!-- generated by lynx.input_load from {DESIGN} and {source}; do not edit -->"
+    assert lines[1] == "# Sense latch input load, extracted"
+    assert f"Extracted netlist `{source}` (sha256 abababababab) from a run," in lines
+    assert (f"with the common mode and net names of `{DESIGN}` (first cut), run on 2026-01-02 with "
+            "`python -m lynx.input_load`.") in lines
+    assert "on the copy of the netlist in `run/extracted/sense_latch.spice`" in text
+    assert "| tt | 8.60 / 8.60 | 37.70 / 37.70 | 8.30 / 8.30 | 21.00 / 21.00 | 21.00 / 21.00 " in text
+    assert lines[-1] == "| tt | 6.80 | 1.50 | 8.30 | 8.30 | 1.00 |"
+
+
+# the first cut's schematic as an extracted netlist with wiring on the inputs, at tt
+
+WIRING = "Cw0 inp vss 2f\nCw1 inp inn 1f\n"
+
+
+@pytest.fixture(scope="module")
+def wired(tmp_path_factory):
+    root = Path(__file__).resolve().parent.parent
+    folder = tmp_path_factory.mktemp("input_load_wired")
+    path = folder / "sense_latch.spice"
+    path.write_text(input_load.render(root / DESIGN)[0].replace(".ends", WIRING + ".ends"))
+    values, loads = input_load.simulate(root / DESIGN, ["tt"], folder / "run", 1, path, "a run")
+    return values, loads[0]
+
+
+@pytest.mark.parametrize("name, added", [
+    ("c_stopped_inp_up_100meg", 3.0),
+    ("c_stopped_inn_down_100meg", 1.0),
+    ("c_reset_inp_down_150ps", 3.0),
+    ("c_held_inp_up_150ps", 3.0),
+    ("c_held_inn_up_150ps", 1.0),
+])
+def test_wiring_adds_to_the_schematic_capacitance(first_cut, wired, name, added):
+    assert wired[1].figures[name] - first_cut[1].figures[name] == pytest.approx(added, abs=0.01)
+
+
+def test_wired_schematic_passes_the_hand_check(wired):
+    values, load = wired
+    extracted = values["extracted"]
+    hand = input_load.hand_check(extracted, load)
+    assert [device.name for device in extracted.gates] == ["xs1_in_p_a", "xs1_in_p_b"]
+    assert hand.wiring == pytest.approx(3.0)
+    assert input_load.HAND[0] <= hand.ratio <= input_load.HAND[1]

@@ -54,6 +54,6 @@ def test_prediction_missing_a_corner_fails(tmp_path):
 
 def test_report_without_runs_fails(tmp_path, capsys):
     assert latch_candidate.main(["--folder", str(tmp_path), "--run", "none", "--out", str(tmp_path / "r.md"),
-                                 "--design", str(ROOT / "designs" / "candidates" / "sense_latch.toml")]) == 1
+                                 "--design", str(ROOT / "designs" / "sense_latch.toml")]) == 1
     assert not (tmp_path / "r.md").exists()
     assert "values.csv" in capsys.readouterr().err

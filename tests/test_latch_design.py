@@ -5,7 +5,7 @@ import pytest
 from lynx import design, latch_design, latch_model
 
 ROOT = Path(__file__).resolve().parent.parent
-FIRST_CUT = ROOT / "designs" / "sense_latch.toml"
+FIRST_CUT = ROOT / "designs" / "first_cut.toml"
 SYMMETRIC = {"s3_inv_n": latch_design.Size(0.5), "s3_inv_p": latch_design.Size(1.0),
              "s3_pull_n": latch_design.Size(1.0), "s3_pull_p": latch_design.Size(2.0),
              "s3_keep_n": latch_design.Size(0.15, 0.5), "s3_keep_p": latch_design.Size(0.15, 0.5)}

@@ -9,7 +9,7 @@ import pytest
 from lynx import cli, design, latch_model, lookup
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "designs/sense_latch.toml"
+DESIGN = "designs/first_cut.toml"
 NMOS_ROW = {"l_um": "0.2", "vgs": "0.6", "vds": "0.6", "vsb": "0"}
 INNER_ROW = {**NMOS_ROW, "vsb": "0.6"}
 

@@ -140,17 +140,44 @@ def test_sizes_follow_the_variables():
     seed = latch_size.seed_sizes(ROOT / latch_size.SEED)
     x = np.array([4.5, 0.35, 2.0, 0.2, 2.0, 0.2, 3.0, 1.0, 0.25, 0.5, 2.0, 1.0, 2.0, 0.88])
     sizes = latch_size.sizes_at(x, structure, seed)
-    assert sizes["s1_in"] == latch_design.Size(4.5, 0.35, 3)
-    assert sizes["s1_dummy"] == latch_design.Size(1.5, 0.35, 1)
+    # the input unit is source-ended: 4.5 um in two fingers, not three
+    assert sizes["s1_in"] == latch_design.Size(4.5, 0.35, 2)
+    assert sizes["s1_dummy"] == latch_design.Size(2.25, 0.35, 1)
     assert sizes["s1_tail"] == latch_design.Size(3.0, 0.25, 2)
-    # the clock halved, but no finger under the kit's 0.15 um, and the edges to ck2 twice as strong again
+    # the clock halved, but no finger under a contacted diffusion, and the edges to ck2 twice as strong again
     assert sizes["ckb_n"] == latch_design.Size(0.5, 0.13, 1)
-    assert sizes["ck1b_n"] == latch_design.Size(0.5, 0.13, 1)
-    assert sizes["ck2_p"] == latch_design.Size(0.5, 0.13, 1)
-    assert sizes["s3_keep_n"] == latch_design.Size(0.3, 0.5, 1)
+    assert sizes["ck1b_n"] == latch_design.Size(0.6, 0.13, 1)
+    assert sizes["ck2_p"] == latch_design.Size(0.6, 0.13, 1)
+    assert sizes["s3_keep_n"] == latch_design.Size(0.6, 1.0, 1)
     assert latch_size.common_mode_at(x, structure) == 0.88
     built = latch_size.build(x, structure, seed, "test", "test")
     assert design.common_mode(built) == 0.88
+
+
+@pytest.mark.parametrize("width, role, count", [
+    (2.99, "s1_in", 2), (3.0, "s1_in", 2), (5.99, "s1_in", 2), (6.0, "s1_in", 4), (8.184, "s1_in", 4),
+    (1.0, "s1_in", 2), (8.184, "s1_tail", 5), (2.2, "s1_tail", 1), (2.3, "s1_tail", 2)])
+def test_input_units_take_an_even_finger_count(width, role, count):
+    assert latch_size.fingers(width, role) == count
+
+
+@pytest.mark.parametrize("size, snapped", [
+    (latch_design.Size(4.503, 0.3512, 2), latch_design.Size(4.5, 0.35, 2)),
+    (latch_design.Size(8.184, 0.429, 4), latch_design.Size(8.18, 0.43, 4)),
+    (latch_design.Size(0.733, 0.341, 1), latch_design.Size(0.735, 0.34, 1)),
+    (latch_design.Size(0.29, 0.13, 2), latch_design.Size(0.6, 0.13, 2)),
+    (latch_design.Size(0.155, 0.5, 1), latch_design.Size(0.3, 0.5, 1))])
+def test_sizes_land_on_the_drawing_grid(size, snapped):
+    assert latch_size.on_grid(size) == snapped
+
+
+def test_searched_sizes_are_on_the_drawing_grid():
+    structure = latch_design.checked(ONE[0])
+    seed = latch_size.seed_sizes(ROOT / latch_size.SEED)
+    x = np.array([8.184, 0.4291, 4.274, 0.2663, 0.733, 0.341, 6.684, 0.982, 0.219, 0.84, 0.94, 0.82, 0.95, 0.8756])
+    for size in latch_size.sizes_at(x, structure, seed).values():
+        for value in (size.w / size.ng, size.l):
+            assert abs(value / latch_size.GRID - round(value / latch_size.GRID)) < 1e-6, size
 
 
 def test_delay_roles_follow_the_clock_of_stage_2():

@@ -36,7 +36,7 @@ def test_points_and_group_points(prepared):
 
 
 def test_scaled_point_loads_and_keeps_the_rest(prepared):
-    base = design.load(ROOT / "designs" / "sense_latch.toml")
+    base = design.load(ROOT / "designs" / "first_cut.toml")
     wide = design.load(prepared[1].design)
     design.check(wide, prepared[1].design)
     widths = {device["name"]: device["w"] for device in wide["device"]}

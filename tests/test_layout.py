@@ -40,7 +40,9 @@ def stale_layout(project):
         ('tool = "lynx 0.1.0"', 'tool = "lynx 0.1.0"\nvdd = 1.5', r"\[design\] has unknown key vdd"),
         ("pairs = [", "pair = [", r"\[mirror\] has unknown key pair"),
         ('name = "s1_in_p_a"\nkind = "nmos"', 'name = "s1_in_p_a"\nkind = "nmos"\nsize = 2', "s1_in_p_a has unknown keys"),
-        ("l = 0.2\n", "l = 0.12\n", "l = 0.12 um is under 0.13 um"),
+        ("l = 0.13\n", "l = 0.12\n", "l = 0.12 um is under 0.13 um"),
+        ("l = 0.13\n", "l = 0.132\n", "l 0.132 um is off the kit's 5 nm grid"),
+        ('name = "s3_xpb_n"', 'name = "s3_xpb_x"', "draws the symmetric SR latch, not"),
     ],
 )
 def test_refused_design_point_draws_nothing(project, old, new, message):
@@ -62,7 +64,7 @@ def test_refused_design_point_draws_nothing(project, old, new, message):
 def test_cut_design_point_draws_nothing(project):
     path = project / "designs" / "sense_latch.toml"
     text = path.read_text()
-    cut = text[:text.index('pins = {d = "s1_bp"') + 15]
+    cut = text[:text.index('pins = { d = "s1_bp"') + 15]
     path.write_text(cut)
     stale_layout(project)
 

@@ -148,7 +148,7 @@ def test_unknown_key_fails(cases, name, message):
 
 
 def test_every_allowed_key_passes(root):
-    design = netlist.load_design(root / "designs" / "sense_latch.toml")
+    design = netlist.load_design(root / "designs" / "first_cut.toml")
     assert set(design) == {"design", "names", "mirror", "energy", "device"}
     assert set(design["design"]) == {"cell", "ports", "method", "tool", "tables", "note"}
     assert set(design["mirror"]) == {"pairs", "self"}
@@ -224,7 +224,7 @@ def test_cut_design_names_line(cases):
         netlist.load_design(path)
 
 
-@pytest.mark.parametrize("marker", ["w = 3.", 'pins = {d = "s1_bp"', 'cell = "sense', "[[dev", "note = \"\"\"\nA first"])
+@pytest.mark.parametrize("marker", ["w = 0.", 'pins = { d = "s1_bp"', 'cell = "sense', "[[dev", 'note = "Chosen'])
 def test_real_design_cut_mid_line_names_line(root, tmp_path, marker):
     text = (root / "designs" / "sense_latch.toml").read_text()
     cut = text[:text.index(marker) + len(marker)]
@@ -272,7 +272,7 @@ def views_in(folder):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("l = 0.2\n", "l = 0.12\n", "s1_latch_n_p l = 0.12 um is under 0.13 um"),
+        ("l = 0.13\n", "l = 0.12\n", "ckb_n l = 0.12 um is under 0.13 um"),
         ('tool = "lynx 0.1.0"', 'tool = "lynx 0.1.0"\nvdd = 1.5', "[design] has unknown key vdd"),
     ],
 )
@@ -333,7 +333,7 @@ def test_common_mode_of_the_point_reaches_every_bench(root):
 
 
 def test_point_without_a_common_mode_keeps_0v9(root):
-    views = netlist.render(("sense_latch"), root)
+    views = netlist.render_point(netlist.load_design(root / "designs" / "first_cut.toml"), "first_cut", "sense_latch")
     assert "Vinn inn 0 0.9\n" in views[Path("benches") / "offset_mc.sp"]
 
 

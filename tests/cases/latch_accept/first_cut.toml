@@ -1,4 +1,4 @@
-# Test case: role sizes and structure of the first cut (designs/sense_latch.toml), kept here so that a new design point leaves the test alone
+# Test case: role sizes and structure of the first cut (designs/first_cut.toml), kept here so that a new design point leaves the test alone
 
 [structure]
 sr = "nand"

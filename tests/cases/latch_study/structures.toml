@@ -1,5 +1,5 @@
 # Test case: the first cut and the same sizes with a symmetric SR latch, without group points
-base = "designs/sense_latch.toml"
+base = "designs/first_cut.toml"
 corners = ["tt"]
 groups = false
 

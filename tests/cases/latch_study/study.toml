@@ -1,5 +1,5 @@
 # Test case: two study points, the second scaling the input pair
-base = "designs/sense_latch.toml"
+base = "designs/first_cut.toml"
 corners = ["tt", "ff_hot"]
 
 [[point]]

@@ -19,18 +19,20 @@ On a fresh machine, `make` creates the virtual environment in `.venv`, builds th
 | `make klayout-lvs` | the kit's KLayout LVS deck on the layout, with the wells that the layout script writes |
 | `make energy-check` | C VDD squared over the switching nodes against the last sign-off run's `energy_fj` at `tt` |
 | `make reports` | `reports/energy_check.md` and `reports/sense_latch_predictions.md` from the last sign-off run, named by `RUN` |
+| `make trust` | `doc/sense_latch_trust.rst`, the design point's predicted figures against the last sign-off run's at every corner, named by `RUN`, beside the first cut's from `reports/first_cut_signoff.toml` |
 | `make noise-check` | the noise bench's `trnoise` source on an RC against the `.noise` integral of the same output |
 | `make captable` | the p/n coupling capacitance table of the extracted latch, with the offset it implies |
 | `make ramp-schematic` | the slow-ramp offset of the schematic beside the last sign-off run's, in `reports/offset_ramp.md` |
 | `make offset-compare` | ramp against `offset_mc` on five mismatch samples at `tt` |
 | `make mc SAMPLES=200` | the `offset_mc` offset over more mismatch samples at every corner, in `reports/offset_mc.md`, outside CI |
 | `make bench-size` | CPU time of `lynx size latch --predict`: the tables of every corner loaded, then the first cut predicted 20 times, then the whole search with its acceptance runs |
-| `make size` | `lynx size latch --best`: the search over every structure, its acceptance runs and its point in `build/sizer/sense_latch.toml`, with the committed candidate's views in `build/sizer/views`, which sign-off holds equal to `designs/candidates` |
-| `make candidate` | the same search, its point and views written to `designs/candidates`, where they are committed |
+| `make size` | `lynx size latch --best`: the search over every structure, its acceptance runs and its point in `build/sizer/sense_latch.toml`, which sign-off holds equal to `designs/sense_latch.toml` |
+| `make design-point` | the same search, its point written to `designs/sense_latch.toml` and its views to `cells` and `benches`, where they are committed |
 | `make candidate-runs ATTEMPT=N` | every bench of attempt N's point (`designs/studies/latch_attemptN.toml`) on the schematic at seven corners, with the stage order, outside CI |
 | `make candidate-report ATTEMPT=N` | `reports/sense_latch_candidate.md`, attempt N's predictions against those runs and the limits, named by `ATTEMPT_RUN` |
 | `make calibration` | `designs/sizer/latch_calibration.toml`, the models' factors fitted to every study and attempt run, named by `CALIBRATION_RUN` |
-| `make input-load` | input capacitance and kickback charge of the candidate at every corner, in `reports/input_load_candidate.md`, outside CI |
+| `make input-load` | input capacitance and kickback charge of the schematic of `LOAD_DESIGN` (default the design point) at every corner, in `LOAD_REPORT` (default `reports/input_load_candidate.md`), outside CI |
+| `make input-load-extracted` | the same figures on the extracted netlist of `designs/sense_latch.toml`, with a hand check of the capacitance on `inp`, in `reports/input_load_extracted.md`, named by `EXTRACTION_RUN`, outside CI |
 | `make study-runs` | `signoff sim` of the study points of `designs/studies/$(STUDY).toml` (default `latch_models`) on the schematic, in `build/study`, outside CI |
 | `make structure-predictions` | `reports/latch_structures.md`, the first cut's sizes in each structure the sizer can choose, after `make study-runs STUDY=latch_structures` |
 | `make sizer-predictions` | `reports/sizer_predictions.md`, the latch models against the study runs and the last sign-off run, named by `STUDY_RUN` and `RUN` |

@@ -8,12 +8,12 @@ and it agrees with the sigma that signoff wrote to values.csv.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| tt | 200 | +0.135 | 7.613 |
-| tt_cold | 200 | +0.152 | 6.978 |
-| tt_hot | 200 | +0.081 | 8.685 |
-| ss_cold | 200 | +0.159 | 6.419 |
-| ss_hot | 200 | +0.091 | 8.008 |
-| ff_cold | 200 | +0.145 | 7.620 |
-| ff_hot | 200 | +0.099 | 9.424 |
+| tt | 200 | +1.125 | 5.965 |
+| tt_cold | 200 | +1.066 | 5.670 |
+| tt_hot | 200 | +1.187 | 6.604 |
+| ss_cold | 200 | +0.989 | 5.170 |
+| ss_hot | 200 | +1.180 | 6.156 |
+| ff_cold | 200 | +1.105 | 6.063 |
+| ff_hot | 200 | +1.149 | 7.079 |
 
-The largest sigma is 9.424 mV, at ff_hot.
+The largest sigma is 7.079 mV, at ff_hot.
