@@ -295,6 +295,11 @@ from the tables of the same run. In the fresh-clone CI of commit ed1c9f1 (8 core
 search of the two best structures, which use one core each; on two cores that is about six
 minutes more than before.
 
+The sized design point makes the sign-off slower. Its ``signoff run`` of 2026-12-23, 20:35 to
+20:52 on 8 cores, took 17 min of wall time and 111 CPU minutes, against about 13 min for the first
+cut's run at 18:47 the same day, so the sign-off alone is close to the whole budget of 120 CPU
+minutes. No CI run on two cores was made for this point.
+
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
 offset benches took 2 min 45 s.

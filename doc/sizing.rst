@@ -556,7 +556,7 @@ recover the delay costs energy again. The offset, delay, energy and area rows an
 stay pending with these figures. Both later candidates also let stage 2 decide before stage 1
 in more mismatch samples than the first cut (5 and 7 of 40 at ``ff_hot`` for the candidate,
 against 2 and 0), and the candidate left one noise-bench decision unresolved at ``tt_cold`` and
-at ``ss_cold`` (the sense latch document, Sizer's candidate). The next steps are the calibration
+at ``ss_cold`` (``make candidate-runs ATTEMPT=3``). The next steps are the calibration
 with attempt 3's runs, a delay model that holds at the ``ff`` corners, where the three refused
 points of attempt 3 ran 1.5 to 1.9 times slower than predicted, the ``ck2`` rule taken at the
 input's noise level rather than at 5 mV, and a rule on resolution time.
