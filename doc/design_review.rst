@@ -298,7 +298,9 @@ minutes more than before.
 The sized design point makes the sign-off slower. Its ``signoff run`` of 2026-12-23, 20:35 to
 20:52 on 8 cores, took 17 min of wall time and 111 CPU minutes, against about 13 min for the first
 cut's run at 18:47 the same day, so the sign-off alone is close to the whole budget of 120 CPU
-minutes. No CI run on two cores was made for this point.
+minutes. No CI run on two cores was made for this point. The fresh-clone CI of commit e6eb154
+(8 cores, 2026-12-23 22:14) took 24 min 12 s of wall time and 131 CPU minutes, so on two cores
+it would take at least 65 minutes, over the budget.
 
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
