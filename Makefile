@@ -65,10 +65,12 @@ build/sizer/sense_latch.toml: $(BIN)/lynx tables $(wildcard lynx/*.py) $(wildcar
 		signoff/sense_latch.limits.toml
 	$(BIN)/lynx size latch --best --out $@ --accept-folder build/sizer/accept || test -f $@
 
-# the sizer's point written as the design point, with its views
+# the sizer's point written as the design point, with its views from lynx netlist rather than those the sizer
+# writes beside the point
 design-point: $(BIN)/lynx tables
 	$(BIN)/lynx size latch --best --out designs/sense_latch.toml --accept-folder build/sizer/accept \
 		|| test -f designs/sense_latch.toml
+	rm -rf designs/cells designs/benches
 	$(BIN)/lynx netlist sense_latch
 
 # An attempt's point on the schematic at every corner, with stage 2's mismatch alone for the stage order,

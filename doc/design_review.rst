@@ -26,7 +26,7 @@ not built yet, the issue that will build it is named and the row stays in ``sign
        whole block mirrored about the axis through the pair.
      - The layout in ``layout/sense_latch.py`` (DRC and LVS clean in ``signoff run``), the
        ``systematic_offset`` row on the extracted netlist at seven corners, ``make captable``
-       in CI, and the planted faults ``stub_s1_bn`` (a 1 um Metal1 stub on ``s1_bn``) and
+       in CI, and the planted faults ``stub_s1_bn`` (a 10 um Metal1 stub on ``s1_bn``) and
        ``input_size``, which that row must catch.
    * - R2
      - The CI budget undercounted the noise bench (657 or more decisions for a 5 % probit
@@ -122,7 +122,7 @@ reviewer ran small ngspice decks of its own, one core, and reasoned the rest.
      - The point stays a candidate. It is confirmed on the schematic, the models are corrected
        from each confirmation, and the search runs again, three times in all, before any row is
        called out of reach. The rows stay pending with the best figures.
-     - Attempts 1 to 3 in the sizing document, ``reports/sense_latch_candidate.md`` and the
+     - Attempts 1 to 5 in the sizing document, ``reports/sense_latch_candidate.md`` and the
        ``sense_latch:`` and ``sizing:latch`` rows of ``signoff/pending``.
    * - R19
      - The ``ck2`` rule is evaluated at the seven corners of the specification, but the
@@ -133,7 +133,9 @@ reviewer ran small ngspice decks of its own, one core, and reasoned the rest.
      - Not fixed. The device tables hold ``tt``, ``ss`` and ``ff`` only, so the sizer cannot
        evaluate the rule at the crossings.
      - The crossing runs, ``latch:crossings`` in ``signoff/pending``, which now names the
-       ``ck2`` rule at ``mos_sf`` and ``mos_fs``.
+       ``ck2`` rule at ``mos_sf`` and ``mos_fs``. At ``ff_hot`` itself the stage order runs of
+       attempt 5 (the sizing document, section Attempts) found stage 2 ending opposite to
+       stage 1 in 15 and 9 of 40 samples at 0.1 mV, so the rule at 5 mV is too weak there too.
    * - R20
      - Through an assumed 2 kOhm and 30 fF source, the 17.5 um input pair moved the input
        common mode from 0.883 V to 0.714 V during evaluation and to 1.135 V at reset, against

@@ -10,14 +10,14 @@ Stage 3 is an SR latch that keeps the decision while both StrongARM stages prech
 the low half of the clock.
 
 The design point in ``designs/sense_latch.toml`` is written by ``lynx size latch``, which also
-chooses among eight structures. The point signed off now has a split stage 1 tail (a weak
-device on ``ck1`` and a strong one on ``ck2``), an nmos stage 2 on ``ck3``, and a symmetric SR
-latch: an inverter on each stage 2 output, a pull device on each output and a weak keeper
-driven from the other output. The block buffers its own clock, ``ck`` to ``ck_b``, ``ck1``,
-``ck1_b``, ``ck2``, ``ck2_b`` and ``ck3``, so that stage 2 fires only after stage 1 has built
-up its output. This is the fix of "Samplers, Testing, sim9" for a stage 2 that could otherwise
-decide before stage 1. The first cut, a NAND SR latch after one tail on ``ck1`` and stage 2 on
-``ck2``, is kept in ``designs/first_cut.toml`` as the reference of the studies.
+chooses among eight structures. The point taken through sign-off now has one stage 1 tail on
+``ck1``, an nmos stage 2 on ``ck2``, and a symmetric SR latch: an inverter on each stage 2
+output, a pull device on each output and a weak keeper driven from the other output. The block
+buffers its own clock, ``ck`` to ``ck_b``, ``ck1``, ``ck1_b`` and ``ck2``, so that stage 2
+fires only after stage 1 has built up its output. This is the fix of "Samplers, Testing, sim9"
+for a stage 2 that could otherwise decide before stage 1. The first cut, a NAND SR latch after
+one tail on ``ck1`` and stage 2 on ``ck2``, is kept in ``designs/first_cut.toml`` as the
+reference of the studies.
 
 Ports
 -----
@@ -34,7 +34,7 @@ Ports
      - Sampling clock. The latch evaluates while it is high.
    * - ``inp``, ``inn``
      - input
-     - Differential input around the design point's common mode (0.898 V).
+     - Differential input around the design point's common mode (0.877 V).
    * - ``q``, ``qb``
      - output
      - Latched decision. ``q`` is high when ``inp`` is above ``inn``.
@@ -125,11 +125,11 @@ Design point
 
 ``make design-point`` runs ``lynx size latch`` and writes its point to ``designs/sense_latch.toml``
 with the schematic and benches. In CI the sizer runs again from the tables of the same run, and
-sign-off holds the committed point equal to what it writes. The point of 2026-12-23 (attempt 4 in
-the Sizing document, ``make size`` of 19:35, 186 s wall on 8 cores) was refused nothing of its own
-structure. Its two ``delay`` runs on the schematic gave 375.7 ps at ``ff_hot`` and 549.9 ps at
-``ss_hot``, within the model margin of the prediction. Two points with an nmos stage 2 and one tail
-scored better in the models and were refused, their ``ff_hot`` delays 1.5 times the prediction.
+sign-off holds the committed point equal to what it writes. The point of 2026-12-24 (attempt 5 in
+the Sizing document, ``make design-point`` of 00:08 on 6 cores) comes from the same models as
+attempt 4's but for the area model. It scored best of the eight structures (1.76) and was refused
+nothing. Its two ``delay`` runs on the schematic gave 432.5 ps at ``ff_hot`` and 655.3 ps at
+``ss_hot``, 1.12 and 1.07 times the prediction, within the model margin of 1.20.
 
 .. list-table::
    :header-rows: 1
@@ -141,47 +141,52 @@ scored better in the models and were refused, their ``ff_hot`` delays 1.5 times 
      - Fingers
      - Count
    * - Input pair units ``s1_in_{p,n}_{a,b}``
-     - 6.54
-     - 0.41
+     - 8.92
+     - 0.425
      - 4
      - 4
    * - Input pair dummies
-     - 1.635
-     - 0.41
+     - 2.23
+     - 0.425
      - 1
      - 4
-   * - Stage 1 tail on ``ck1`` / late tail on ``ck2``
-     - 2.7 / 6.54
-     - 0.185 / 0.13
-     - 2 / 4
-     - 1 / 1
+   * - Stage 1 tail on ``ck1``
+     - 2.72
+     - 0.15
+     - 2
+     - 1
    * - Stage 1 latch nmos / pmos
-     - 4.02 / 4.86
-     - 0.14 / 0.16
-     - 3
+     - 3.6 / 2.27
+     - 0.215 / 0.22
+     - 2
      - 2 / 2
    * - Stage 1 precharge
-     - 1.465
+     - 0.955
      - 0.13
      - 1
      - 4
    * - Stage 2 tail and input pair
-     - 1.17
+     - 1.55
      - 0.13
      - 2
      - 3
    * - Stage 2 latch nmos and pmos
-     - 0.6
+     - 0.78
      - 0.13
      - 2
      - 4
+   * - Stage 2 precharge
+     - 0.39
+     - 0.13
+     - 1
+     - 4
    * - SR latch inverters, nmos / pmos
-     - 0.495 / 0.985
+     - 0.49 / 0.985
      - 0.13
      - 1
      - 4
    * - SR latch pull devices, nmos / pmos
-     - 0.985 / 1.97
+     - 0.985 / 1.965
      - 0.13
      - 1
      - 4
@@ -190,6 +195,11 @@ scored better in the models and were refused, their ``ff_hot`` delays 1.5 times 
      - 1.0
      - 1
      - 4
+   * - Clock inverters ``ckb``, ``ck1``, ``ck1b``, ``ck2`` (nmos / pmos)
+     - 0.55 / 1.105, 1.1 / 2.21, 0.3 / 1.105, 0.55 / 0.3
+     - 0.13
+     - 1, 2, 1, 1
+     - 8
 
 Three limits of the layout were taught to the sizer before this search, because the earlier
 candidate could not be drawn as it stood. An input unit takes an even number of fingers, so
@@ -199,18 +209,30 @@ narrower one as a dog bone whose source and drain the kit's own LVS leaves uncon
 0.155 um device drawn alone extracts with both diffusions floating). The keepers are therefore
 0.3 um by 1.0 um, with the W/L of the 0.15 um by 0.5 um keepers of the structure study. Each
 change moved the search to another structure, from the earlier candidate's pmos stage 2 with one
-tail to a split tail, first with a pmos and then with an nmos stage 2.
+tail to a split tail, first with a pmos and then with an nmos stage 2. Attempt 5 then replaced
+the area model by the layout script's floor plan, and the search came back to one tail with an
+nmos stage 2 (the Sizing document, sections Area and Attempts).
 
-The stage order runs and the schematic runs of every bench (``make candidate-runs``) were not
-made for this point. Its figures come from the signed-off runs below.
+The schematic runs of every bench and the stage order runs (``make candidate-runs ATTEMPT=5``
+of 2026-12-24, 01:41 to 01:50 on 6 cores, ``reports/sense_latch_candidate.md``) held the models
+on the schematic at 0.94 to 1.05 for the offset sigma (3.98 mV to 5.90 mV), 0.85 to 1.00 for the
+delay (416 ps to 655 ps), 0.89 to 1.10 for the energy (280 fJ to 356 fJ) and 0.86 to 1.08 for the
+noise, predicted over simulated. Extraction then lowered the offset sigma by 0.75 to 0.80 and
+raised the delay by 1.29 to 1.36 and the energy by 1.15 to 1.23 (the signed-off figures below over
+these). With only stage 2's mismatch on and the input 0.1 mV from balance, stage 2 ended opposite
+to stage 1 in 15 of 40 samples above and 9 of 40 below at ``ff_hot``, and in none at
+``ss_cold``, against 5 and 7 for attempt 3's candidate and 2 and 0 for the first cut. At
+``ff_hot`` this point's ``ck2`` therefore fires before stage 1 has built up 0.1 mV into a
+difference that outweighs stage 2's own mismatch, which the ``ck2`` rule, taken at 5 mV, does not
+see. No noise-bench cycle was late at any corner, on the schematic or after extraction.
 
 Preamp interface
 ----------------
 
-The preamp must hold the latch inputs at the design point's common mode of 0.898 V and drive
+The preamp must hold the latch inputs at the design point's common mode of 0.877 V and drive
 the load below. The figures are from ``make input-load-extracted`` on the extracted netlist of the
-design point's layout (``reports/input_load_extracted.md``, ``signoff extract`` of 2026-12-23
-21:49, run at 21:55): the capacitance that a 2 mV step of one input sees within 150 ps late in
+design point's layout (``reports/input_load_extracted.md``, ``signoff extract`` of 2026-12-24
+01:10, run at 01:11): the capacitance that a 2 mV step of one input sees within 150 ps late in
 the reset phase and after the decision, and the larger of the two inputs' charges from the
 clock's rising edge to its falling edge at 5 mV of overdrive. The charge returns during reset.
 
@@ -223,42 +245,45 @@ clock's rising edge to its falling edge at 5 mV of overdrive. The charge returns
      - Decided, ``inp`` / ``inn`` (fF)
      - Charge per decision (fC)
    * - tt
-     - 22.93 / 22.62
-     - 70.13 / 70.04
-     - 36.34
+     - 29.38 / 29.09
+     - 90.57 / 90.40
+     - 49.65
    * - tt_cold
-     - 22.94 / 22.63
-     - 71.09 / 70.98
-     - 35.13
+     - 29.32 / 29.04
+     - 92.58 / 92.40
+     - 47.97
    * - tt_hot
-     - 23.16 / 22.85
-     - 68.91 / 68.82
-     - 38.73
+     - 29.92 / 29.64
+     - 87.58 / 87.41
+     - 52.80
    * - ss_cold
-     - 22.73 / 22.43
-     - 68.79 / 68.68
-     - 31.58
+     - 29.13 / 28.85
+     - 89.55 / 89.40
+     - 43.06
    * - ss_hot
-     - 23.03 / 22.72
-     - 66.66 / 66.57
-     - 35.10
+     - 30.10 / 29.84
+     - 83.97 / 83.83
+     - 47.61
    * - ff_cold
-     - 23.13 / 22.82
-     - 73.56 / 73.44
-     - 38.97
+     - 29.51 / 29.22
+     - 95.66 / 95.47
+     - 53.25
    * - ff_hot
-     - 23.31 / 23.00
-     - 71.30 / 71.20
-     - 42.55
+     - 29.91 / 29.63
+     - 90.17 / 89.96
+     - 58.16
 
-Each input draws 31 fC to 43 fC in every decision, mostly common mode, and seven latches share
+Each input draws 43 fC to 58 fC in every decision, mostly common mode, and seven latches share
 each preamp output in the slice. ``inn`` carries 0.3 fF less than ``inp`` in reset, and the
-differential charge at the end of a decision is up to 2.7 fC at its peak (``ff_hot``). At ``tt``
-the capacitance with the clock stopped (22.4 fF) was held against the gate capacitance of the
-devices on ``inp`` at the bench's operating point plus the wiring on ``inp`` (23.9 fF), a ratio
-of 0.94. The first cut's extracted layout presented 12.1 fF to 12.6 fF in reset and 38 fF to
-42 fF once decided. The bench drives the inputs from ideal sources, so the preamp's output
-impedance and the common-mode dip it causes (design review R20) are for the slice bench.
+differential charge at the end of a decision is up to 0.8 fC, with a peak of 1.3 fC within it
+(``ff_hot``). At ``tt`` the capacitance with the clock stopped (28.5 fF) was held against the
+gate capacitance of the eight devices on ``inp`` at the bench's operating point plus the wiring
+on ``inp`` (30.9 fF), a ratio of 0.92. The input pair of this point is 8.92 um by 0.425 um a
+unit against 6.54 um by 0.41 um for attempt 4, whose layout presented 22.4 fF to 23.3 fF in
+reset and 67 fF to 74 fF once decided (``make input-load-extracted`` of 2026-12-23 21:55), and
+the first cut's 12.1 fF to 12.6 fF and 38 fF to 42 fF. The bench drives the inputs from ideal
+sources, so the preamp's output impedance and the common-mode dip it causes (design review R20)
+are for the slice bench.
 
 Layout
 ------
@@ -269,18 +294,21 @@ through the input pair. Every device of the p half has its twin on the n half, a
 wire on one side has its mirror on the other. The input pair is a cross-quad of
 source-drain-source units, ``s1_in_p_a`` and ``s1_in_n_a`` over ``s1_in_n_b`` and
 ``s1_in_p_b``, with dummies at both row ends. The rows, from the bottom, are a well tie, the
-clock buffer's pmos and nmos, a substrate tie, the stage 1 tail with the late tail beside it,
+clock buffer's pmos and nmos, a substrate tie, the stage 1 tail (with the late tail beside it
+when the tail is split),
 the two rows of the cross-quad, the stage 1 latch nmos, the stage 1 pmos, a well tie, the
 stage 2 rows, a substrate tie, the SR latch's nmos and pmos, and a well tie. The stage 2 row that
 holds the tail, the input pair and the latch devices of the same kind sits next to the rail its
 tail draws from, so an nmos stage 2 puts its pmos row under its nmos row and a pmos stage 2 the
 other way round. Metal2 runs across and Metal3 up. The clock buffer under the tail keeps
-``ck1`` and ``ck2`` short. The stage 2 clock rises on two mirrored columns between the ``s1_bp``
+``ck1`` short. The stage 2 clock rises on two mirrored columns between the ``s1_bp``
 and input columns and joins the axis under the stage 2 well tie.
 
-The sized point's layout is 13.32 um by 39.94 um, 532 um2, against 286 um2 for the first cut
-and a limit of 300 um2. The cross-quad alone is 10.75 um wide, and the split tail adds two clock
-inverters and a row pair under the tail, so the area row misses by 77 %.
+The sized point's layout is 12.99 um by 38.63 um, 502 um2, against 286 um2 for the first cut
+and a limit of 300 um2, so the area row misses by 67 %. The stage 1 pmos row is the widest,
+12.37 um of active area with the latch pmos lined up on the input pair's drains and the two
+precharge devices outside it, and the cross-quad is 10.75 um wide. Attempt 4's point, with a split
+tail, took 13.32 um by 39.94 um, 532 um2.
 
 Where a p net and its n twin must cross the axis, they cannot be mirror images of each
 other, so the layout keeps their surroundings alike instead.
@@ -327,25 +355,62 @@ written by ``make trust`` from the sign-off run that it names.
 
 .. include:: sense_latch_trust.rst
 
-The offset, delay, energy and noise models held within the sizer's margins at every corner after
-extraction: the greatest ratios are 1.19 for the offset (``ff_cold``, margin 1.52), 1.30 for the
-delay (``ff_hot``, margin 1.43) and 1.29 for the energy (``ff_hot``, margin 1.39). The area
-model is the listed miss. Its overhead factor was fitted to the first cut's floor plan, and the
-sized point's layout is 1.46 times its prediction against a margin of 1.0. The factor is not refit
-yet, and the search was not run again with it, so the next point will still be chosen with an
-area model that is too low. The models predict every row but the systematic offset, which
-stayed at 0.55 mV to 0.65 mV after extraction.
+The offset and energy models held within the sizer's margins at every corner after extraction,
+the offset with room to spare: its ratios are 0.71 to 0.84 against a margin of 1.52, and the
+energy's 1.12 to 1.29 against 1.39. The noise model is out at ``ss_cold`` only (1.27 against
+1.19), where the row is met with 0.77 mV to spare. The delay model is this point's listed miss,
+1.33 to 1.52 times low and beyond its margin of 1.43 at five corners. Its two acceptance runs on
+the schematic (432.5 ps at ``ff_hot`` and 655.3 ps at ``ss_hot``) lay 1.12 and 1.07 times above the
+prediction, so extraction added a factor of 1.35 and 1.33, against the 1.19 that the margins
+file takes from the first cut (1.27 and 1.31 for attempt 4's point).
 
-Over 200 mismatch samples (``make mc SAMPLES=200`` of 2026-12-23, 21:46 to 22:06, on the same
-layout, ``reports/offset_mc.md``) the offset sigma is 5.17 mV (``ss_cold``) to 7.08 mV
-(``ff_hot``), against 7.34 mV at ``ff_hot`` from the 40 samples of sign-off, and the mean offset
-of the samples is +1.0 mV to +1.2 mV at every corner.
+The search predicts with no wiring. With the wiring of this point's extracted netlist added
+(``lynx size latch --predict designs/sense_latch.toml --netlist
+build/extracted/sense_latch.spice`` on the extraction of the run above, 2026-12-24 01:16) the
+delay model gives 628 ps at ``tt``, 838 ps at ``ss_hot`` and 519 ps at ``ff_hot``, 0.96 to 1.13 of
+the signed-off figures, so most of the miss is wiring that the search does not count: 9.8 fF on
+``ck2``, which a 0.3 um pmos drives, and 7.9 fF on ``ck1``, on a block 38.6 um tall. In that
+prediction ``ck2`` rises 473 ps after the clock at ``tt``, against 271 ps in the first-order
+equations below, and stage 1 has decided 496 ps after the clock. The same wiring puts the energy model 1.09
+to 1.27 times above the signed-off energy. A wiring estimate in the search, from the floor plan,
+is the next correction of the delay model. The search was not run again with it, and the margins
+file still holds 1.19.
+
+The area model gives the drawn box. The design point records 501.7387 um2, to four decimals,
+against 501.73875 um2 drawn, so the ratio lies 1e-7 above the margin of 1.0 and the table prints
+it as outside. The first cut's 376.8 um2 beside it is the present script's floor plan for its
+sizes, against the 285.9 um2 of its own older layout. The models predict every row but the
+systematic offset, which stayed at 0.05 mV to 0.15 mV after extraction.
+
+In the same run the layout was clean in DRC and matched the schematic in LVS (48 devices and
+7 ports), and the three planted faults failed their rows on it: the opened tail net in LVS,
+the 10 um Metal1 stub on ``s1_bn`` with a systematic offset of 4.15 mV to 6.15 mV, and the 10 %
+wider input unit with 2.35 mV to 3.25 mV, against 1 mV. ``make captable`` on the netlist of the
+same extraction gives an ``s1_bp`` less ``s1_bn`` wiring capacitance of +0.022 fF, under the
+layout target of 0.05 fF, and +0.28 mV from the first-order equation at ``ff_hot``, its worst
+corner. The largest p/n difference of the table is on the stage 2 outputs: ``s2_xn`` carries
+0.72 fF more than ``s2_xp``, most of it 0.4 fF of coupling to each stage 1 output against
+0.04 fF on ``s2_xp``, where the stage 2 output wires cross the axis. Stage 1's gain divides it
+down at the input, and the systematic offset stayed at 0.15 mV or less, but the next layout
+should bring the two crossings into line.
+
+Over 200 mismatch samples (``make mc SAMPLES=200`` of 2026-12-24, 01:13 to 01:39 on 6 cores, on
+the same layout, ``reports/offset_mc.md``) the offset sigma is 3.11 mV (``ss_cold``) to 4.74 mV
+(``ff_hot``), against 2.98 mV to 4.71 mV from the 40 samples of sign-off, and the mean offset of
+the samples is +0.32 mV to +0.35 mV at every corner (attempt 4's point: 5.17 mV to 7.08 mV, means
++1.0 mV to +1.2 mV). The row is met at every corner, but the standard error of a 200-sample sigma
+is 5 %, so at ``ff_hot`` the true sigma may lie up to 5.21 mV (two standard errors) and the
+margin there is not yet shown.
 
 ``make reports`` was run for the design point on the same sign-off run. The energy hand check
-(``reports/energy_check.md``) gives 384.9 fJ against 436.8 fJ at ``tt``, a ratio of 1.14. The
-first-order equations of ``reports/sense_latch_predictions.md`` still take the first cut's
-structure (one tail on ``ck1``, stage 2 on ``ck2`` and the NAND latch), so for the sized point
-they are a comparison of that structure's equations only.
+(``reports/energy_check.md``) gives 284.1 fJ against 369.8 fJ at ``tt``, a ratio of 1.30, inside
+the check's bounds of 0.7 to 1.4 (attempt 4's point: 384.9 fJ against 436.8 fJ, 1.14). The hand
+sum counts C VDD squared on each switching node and no crowbar current, which the sizer's energy
+model with the extracted wiring puts at 72 fJ at ``tt`` (the prediction above), about the
+difference. The first-order equations of ``reports/sense_latch_predictions.md`` take one tail on
+``ck1`` and stage 2 on ``ck2``, as this point has, but still the first cut's NAND SR latch. Their
+delay is 1.24 to 1.39 times below the signed-off one (519 ps against 679 ps at ``tt``), so for
+the sized point they are a comparison of those equations only.
 
 Results
 -------
@@ -356,7 +421,8 @@ extracted RC netlist. Run B is ``signoff sim
 signoff/sense_latch.toml delay --schematic`` and the same for ``energy``, on the same day.
 Run P is ``lynx predict`` on the extracted netlist of run A (``make reports``), which
 evaluates the plan's first-order equations from one operating-point deck per corner and
-the node capacitances. Its tables are in ``reports/sense_latch_predictions.md``.
+the node capacitances. Its tables were in ``reports/sense_latch_predictions.md``, since written
+again for the design point.
 
 The delay is clock at half supply to ``q`` at half supply with 5 mV of overdrive, after a
 decision of the other sign. ``q`` falling is the slower edge, because the NAND SR latch must
@@ -477,8 +543,8 @@ alternating in sign, times 1.2 V, divided by 20. It includes the bench's 10 fF o
 
 The specification allows 250 fJ, so the first cut misses the ``energy`` row at every corner
 after extraction, by up to 57 fJ at ``ff_hot``. The outputs of the first two clock inverters
-take about a third of the predicted energy (``ck_b`` 30 fJ and ``ck1`` 58 fJ in
-``reports/energy_check.md``), which points the sizer at those inverters. Both rows stay in ``signoff/pending`` with
+take about a third of the predicted energy (``ck_b`` 30 fJ and ``ck1`` 58 fJ in the first cut's
+``reports/energy_check.md``, since written again for the design point), which points the sizer at those inverters. Both rows stay in ``signoff/pending`` with
 these figures until the sizer's design point meets them.
 
 The energy check of ``make energy-check`` compares the prediction with run A's figure at
@@ -568,11 +634,11 @@ The ``systematic_offset`` row (1 mV) is met at every corner with a margin of 0.8
 ``random_offset`` row (5 mV) is missed at every corner, by up to 4.6 mV at ``ff_hot``. The
 input pair alone would give about 3.2 mV, so most of the spread comes from the stage 1
 latch pairs, whose mismatch the low integration gain of the first cut (0.93 to 2.41 in
-run P) hardly divides down. The row stays in ``signoff/pending`` with this figure until the
-sizer's design point meets it.
+run P) hardly divides down. The sizer's design point of attempt 5 meets the row after
+extraction, and the row has left ``signoff/pending`` (Trust table).
 
 Run L is ``make mc SAMPLES=200`` of 2026-12-22, ended 19:40, with 200 samples at every
-corner (``reports/offset_mc.md``). Its sigma runs from 6.42 mV at ``ss_cold`` to 9.42 mV at
+corner (its ``reports/offset_mc.md`` has since been written again for the design point). Its sigma runs from 6.42 mV at ``ss_cold`` to 9.42 mV at
 ``ff_hot``, within 3 % of run M at every corner, and every mean lies within 0.16 mV of zero.
 16 of its 1400 runs ended on an undecided step.
 

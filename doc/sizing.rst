@@ -258,12 +258,23 @@ the sense latch document, section Noise), and the tail and precharge devices.
 Area
 ~~~~
 
-Each device's footprint is (W/ng + 2 x 0.18 um) by (ng L + (ng - 1) 0.38 um + 2 x 0.34 um),
-from the kit's contact, contact-to-gate and diffusion-enclosure rules and the poly end caps.
-Dummies are devices of the design point and count. The present floor plan has four tap strips
-of 0.78 um across the 10.08 um cell, 31.4 um2. The overhead of 2.642 is the committed layout's
-bounding box of 285.87 um2 over the first cut's footprints (76.7 um2) and strips, so the first
-cut's prediction equals its layout by construction. It is one point and no check of the model.
+The area is the bounding box that the layout script draws, found by placing its rows from the
+sizes alone. Each device's active area is ng L + (ng - 1) 0.38 um + 2 x 0.34 um long and W/ng
+tall, as the kit's PCell draws it. The rows keep the script's gaps (0.5 um inside a row, 0.3 um
+between clock inverters and SR latch columns, 0.9 um between the stage 2 pair and its latch
+device) and line up where the script lines them up, the widest row sets the width, and the rows
+with their wiring channels and five tap strips set the height. The script takes these gaps and
+channels from the floor plan, so the two cannot drift apart. A NAND SR latch, which the script
+does not draw, is placed as the symmetric latch's two rows with two columns a side.
+
+Up to attempt 4 the model summed each device's footprint with four tap strips and multiplied by
+an overhead of 2.642, the first cut's layout over its footprints. For the point of attempt 4 it
+gave 364.7 um2 against 532.0 um2 drawn, a ratio of 1.46 against a margin of 1.0, because that
+floor plan has a wider cross-quad row and a clock row pair the first cut's lacked. The floor
+plan gives 532.0 um2 for that point, and the drawn outline to the nanometre for three variants
+of it drawn on 2026-12-24 (a pmos stage 2 with one tail, a narrower input pair with a wider
+stage 1 pmos latch, and a pmos stage 2 with a split tail, long keepers and a wider stage 2 pair).
+The area margin stays 1.0. The first cut, drawn by the present script, would take 376.8 um2.
 
 Held against simulation
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -498,7 +509,8 @@ Attempts
 Each attempt is a search, its point confirmed on the schematic at all seven corners with every
 bench and 40 mismatch samples (``make candidate-runs ATTEMPT=N``, study
 ``designs/studies/latch_attemptN.toml``, the point in ``designs/sizer/attempts``), and the
-models corrected from what the runs showed.
+models corrected from what the runs showed. Attempt 4's point was laid out and signed off
+without these runs, and only its two acceptance runs are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -539,27 +551,38 @@ models corrected from what the runs showed.
        a split tail and an nmos stage 2 taken, score 2.05, common mode 0.898 V.
      - After extraction: 7.34 mV (``ff_hot``), 723 ps (``ss_hot``), 475 fJ (``ff_hot``),
        0.65 mV systematic, 532 um2
-     - The design point, laid out and signed off (the sense latch document, Trust table). The
-       grid and finger limits alone moved the search from the pmos stage 2 with one tail to a
-       split tail with a pmos stage 2, and the keeper limit on to an nmos stage 2.
+     - Laid out and signed off. The grid and finger limits alone moved the search from the pmos
+       stage 2 with one tail to a split tail with a pmos stage 2, and the keeper limit on to an
+       nmos stage 2. The area model put the layout at 364.7 um2, 1.46 times low.
+   * - 5
+     - The layout script's floor plan as the area model (section Area), nothing else changed. The
+       symmetric SR latch with one tail on ``ck1`` and an nmos stage 2 on ``ck2`` taken, score
+       1.76, common mode 0.877 V, input units 8.92 um by 0.425 um. Predicted 4.20 to 5.75 mV,
+       354 to 618 ps, 309 to 317 fJ, 501.7 um2.
+     - 5.90 mV (``ff_hot``), 655 ps (``ss_hot``), 356 fJ (``ff_hot``), 0.05 mV systematic;
+       after extraction 4.71 mV, 871 ps, 410 fJ, 0.15 mV, 501.7 um2
+     - The design point (the sense latch document, Trust table). The first point to meet the
+       random offset, with the least energy and area of the sized points, for 148 ps more delay
+       than attempt 4 at ``ss_hot``. On the schematic the offset was predicted at 0.94 to 1.05,
+       delay at 0.85 to 1.00 and energy at 0.89 to 1.10; after extraction at 1.19 to 1.41,
+       0.66 to 0.75 and 0.78 to 0.89. The delay miss is mostly wiring the search does not
+       count (section Next correction). Stage 2 ended opposite to stage 1 in 15 and 9 of 40
+       stage order samples at ``ff_hot``.
 
-No point of any structure meets every row, in any attempt. Attempt 4 is the first to be laid
-out, and its signed-off figures are held against its predictions in the trust table of the
-sense latch document. With the models of attempt 3 the best
-score of the eight structures is 1.70, and the best schematic figures of the three attempts are
-5.34 mV of offset sigma, 678 ps and 354 fJ at their worst corners, before extraction, which
-added 17 % to 22 % to the first cut's delay and energy. The rows move against each other along
-one trade. The input pair and latch nmos that bring the offset near 5 mV load the ``b`` and
-``x`` nodes (about 19 fF on each ``b`` node in the models of attempt 2), which the precharge
-must recharge in every cycle, so energy rises as the offset falls, and the current that would
-recover the delay costs energy again. The offset, delay, energy and area rows and ``sizing:latch``
-stay pending with these figures. Both later candidates also let stage 2 decide before stage 1
-in more mismatch samples than the first cut (5 and 7 of 40 at ``ff_hot`` for the candidate,
-against 2 and 0), and the candidate left one noise-bench decision unresolved at ``tt_cold`` and
-at ``ss_cold`` (``make candidate-runs ATTEMPT=3``). The next steps are the calibration
-with attempt 3's runs, a delay model that holds at the ``ff`` corners, where the three refused
-points of attempt 3 ran 1.5 to 1.9 times slower than predicted, the ``ck2`` rule taken at the
-input's noise level rather than at 5 mV, and a rule on resolution time.
+No point of any structure meets every row, in any attempt. Attempts 4 and 5 are laid out and
+signed off, and attempt 5's figures are held against its predictions in the trust table of the
+sense latch document. Its point is the first to meet the random offset, and the offset row left
+``signoff/pending`` with it. The best figures after extraction at their worst corners are attempt
+5's 4.71 mV of offset sigma, 410 fJ and 501.7 um2 and attempt 4's 723 ps; on the schematic the
+best were attempt 2's 5.34 mV and 354 fJ and attempt 3's 678 ps. The rows move against each other
+along one trade. The input pair and latch nmos that bring the offset under 5 mV load the ``b``
+and ``x`` nodes (28 fF on each ``b`` node of attempt 5 with its wiring), which the precharge must
+recharge in every cycle, so energy rises as the offset falls, and the current that would recover
+the delay costs energy again. The delay, energy and area rows and ``sizing:latch`` stay pending
+with these figures. Attempt 3's candidate also let stage 2 decide before stage 1 in more mismatch
+samples than the first cut (5 and 7 of 40 at ``ff_hot``, against 2 and 0), and left one
+noise-bench decision unresolved at ``tt_cold`` and at ``ss_cold`` (``make candidate-runs
+ATTEMPT=3``).
 
 ``make bench-size`` loads the tables of the seven corners, predicts the first cut 20 times, and
 runs the whole search with its acceptance runs. On 2026-12-23, on 8 idle cores, the tables
@@ -568,3 +591,21 @@ a grid later took a prediction at three corners from 52 ms to 34 ms. The search 
 acceptance runs (``make size`` of 2026-12-23 12:40, the committed candidate) took 248 s of wall
 time and 11.9 CPU minutes on 8 cores, most of it in the longer search of the best two
 structures, which run one to a core. CI runs it once in ``make test``.
+
+Next correction
+~~~~~~~~~~~~~~~
+
+The search predicts every point without wiring, and the margins file takes the first cut's
+extraction factor of 1.19 for the delay. The sized points are larger and taller, and extraction
+added 1.27 to 1.31 to attempt 4's delay (signed off over its acceptance runs on the schematic
+at ``ff_hot`` and ``ss_hot``) and 1.29 to 1.36 to attempt 5's, at all seven corners, with 1.15
+to 1.23 on its energy against the 1.21 of the margins file (``make candidate-runs ATTEMPT=5``). With the wiring of attempt 5's
+extracted netlist added, its signed-off delay lies at 0.96 to 1.13 times the model's (the sense
+latch document, Trust table). The next attempt therefore takes a wiring estimate into the search,
+from the floor plan of each point or at least from the last extracted layout, with the extraction
+margins measured again against it. It also needs the calibration refit with the runs of attempts
+3 to 5, the ``ck2`` rule taken at the input's noise level rather than at 5 mV (attempt 5's
+stage 2 ended opposite to stage 1 in 15 of 40 samples at 0.1 mV and ``ff_hot``), and a rule on
+resolution time. None of these was made in this round. A point that meets the delay must also
+decide in stage 1 well inside 500 ps: with the wiring, attempt 5's stage 1 has decided 496 ps
+after the clock at ``tt``, so the trade above stands whatever the wiring model.

@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from lynx.kit import GRID_NM as GRID
+
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2), "metal1_label": (8, 25),
     "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2), "metal2_label": (10, 25), "via2": (29, 0),
@@ -23,7 +25,6 @@ M2_SPACE = 210
 M2_AROUND_VIA = 50
 M1_PAD_HALF = 160
 M2_PAD_LONG = 500   # with the 290 nm side, just over the least Metal2 area
-GRID = 5
 
 
 def nm(microns):

@@ -10,16 +10,15 @@ sys.path.insert(1, str(ROOT))
 import klayout.db as db  # noqa: E402
 from lynx.design import DesignError, read  # noqa: E402
 from lynx.latch_design import CLOCK_NETS, clock_stages, structure_of  # noqa: E402
+from lynx.latch_floorplan import CLOCK_GAP, FRAME, GAP, LATCH_GAP, SPACE, TAP, clock_sides, twin  # noqa: E402
 from placement import GRID, Device, Sheet, VIA  # noqa: E402
 
 DESIGN = ROOT / "designs" / "sense_latch.toml"
 OUTPUT = ROOT / "build" / "gds" / "sense_latch.gds"
 WELLS = OUTPUT.with_suffix(".wells.toml")
 
-GAP = 500          # activ to activ inside a row
 PAD = VIA // 2 + 50
 TRACK = 500        # pitch of Metal2 tracks that carry vias
-TAP = 780          # height of a tap strip
 
 # A refused design point leaves no layout behind. KLayout exits with 1 on sys.exit(1) but with 0 on a SystemExit
 # that carries a message, so the message is printed first.
@@ -46,18 +45,6 @@ stages, stage2_clock = clock_stages(structure)
 sheet = Sheet(design["design"]["cell"])
 placed = {}
 ties = []
-
-
-def twin(name):
-    """The right-hand twin of a left-hand device."""
-    swaps = {"s1_in_n_b": "s1_in_p_b", "s1_in_p_a": "s1_in_n_a", "s1_dummy_1": "s1_dummy_2", "s1_dummy_3": "s1_dummy_4",
-             "s3_xpb_n": "s3_xnb_n", "s3_xpb_p": "s3_xnb_p"}
-    if name in swaps:
-        return swaps[name]
-    for left, right in (("_qb_", "_q_"), ("_bp", "_bn"), ("_xp", "_xn"), ("_p_p", "_p_n"), ("_n_p", "_n_n"), ("_in_p", "_in_n")):
-        if left in name:
-            return name.replace(left, right, 1)
-    raise KeyError(name)
 
 
 def width(name):
@@ -145,15 +132,13 @@ def centre(strips, index=0):
 # The clock buffer's inverters sit about the axis with the gap between ck1 and ck1_b on it, where ck1 runs up
 # to stage 1. The stages after ck2_b, when the tail is split, go to the far left so that both halves are about
 # as wide.
-CLOCK_GAP = 300
-right_clock = [stage for stage in ("ck1b", "ck2", "ck2b") if stage in stages]
-left_clock = ["ck1", "ckb"] + [stage for stage in stages if stage not in right_clock + ["ck1", "ckb"]]
+left_clock, right_clock = clock_sides(structure)
 clock_n = [f"{stage}_n" for stage in stages]
 clock_p = [f"{stage}_p" for stage in stages]
 
 y = 0
 vdd_low = y
-y += TAP + 800
+y += TAP + SPACE["clock_p"]
 rows = {}
 for kind, side in (("p", "top"), ("n", "bottom")):
     rows[kind] = y
@@ -168,10 +153,10 @@ for kind, side in (("p", "top"), ("n", "bottom")):
         place(f"{stage}_{kind}", x, y, side)
         x += size + CLOCK_GAP
     if kind == "p":
-        y += height(clock_p) + 2650
-y += height(clock_n) + 800
+        y += height(clock_p) + SPACE["clock"]
+y += height(clock_n) + SPACE["clock_n"]
 vss_low = y
-y += TAP + 600
+y += TAP + SPACE["tail"]
 
 # stage 1 tail, with the late tail device beside it when the tail is split
 row(y, "top", centre=["s1_tail"])
@@ -179,18 +164,18 @@ tail = placed["s1_tail"]
 late = None
 if structure["tail"] == "split":
     late = place("s1_tail_late", tail.right + GAP, y, "top")
-y += height(["s1_tail"] + (["s1_tail_late"] if late else [])) + 1870
+y += height(["s1_tail"] + (["s1_tail_late"] if late else [])) + SPACE["tail_quad"]
 row(y, "bottom", left=["s1_in_n_b", "s1_dummy_3"])
 low = placed["s1_in_n_b"]
-y += height(["s1_in_n_b"]) + 650
+y += height(["s1_in_n_b"]) + SPACE["quad"]
 row(y, "top", left=["s1_in_p_a", "s1_dummy_1"])
 high = placed["s1_in_p_a"]
-y += height(["s1_in_p_a"]) + 1200
+y += height(["s1_in_p_a"]) + SPACE["quad_latch"]
 x_d = -centre(high.drain_strips())
 row(y, "top", left=["s1_latch_n_p"], at={"s1_latch_n_p": -x_d})
-y += height(["s1_latch_n_p"]) + 1650
+y += height(["s1_latch_n_p"]) + SPACE["latch1"]
 row(y, "bottom", left=["s1_latch_p_p", "s1_pre_xp", "s1_pre_bp"], at={"s1_latch_p_p": -x_d})
-y += height(["s1_latch_p_p", "s1_pre_xp", "s1_pre_bp"]) + 800
+y += height(["s1_latch_p_p", "s1_pre_xp", "s1_pre_bp"]) + SPACE["latch1_tap"]
 vdd_mid = y
 
 # stage 2: the input row holds the tail, the input pair and the latch devices of the same kind, next to the rail
@@ -198,7 +183,6 @@ vdd_mid = y
 # the input pair and the latch leaves room for the reset device of s2_xp, and both reset devices have their
 # drains on their left strips, away from the tail's source wires.
 
-LATCH_GAP = 900
 pmos2 = structure["stage2"] == "pmos"
 kind_in, kind_other = ("p", "n") if pmos2 else ("n", "p")
 in_names = ["s2_tail", "s2_in_p", f"s2_latch_{kind_in}_p"]
@@ -223,12 +207,12 @@ def other_row(y, side):
     place("s2_pre_bn", -placed["s2_pre_xp"].right - GAP - width("s2_pre_bp"), y, side)
 
 
-y += TAP + 800
+y += TAP + SPACE["stage2"]
 lower_names, upper_names = (in_names, other_names) if pmos2 else (other_names, in_names)
 (input_row if pmos2 else other_row)(y, "top")
-y += height(lower_names) + 2650
+y += height(lower_names) + SPACE["stage2_rows"]
 (other_row if pmos2 else input_row)(y, "bottom")
-y += height(upper_names) + 700
+y += height(upper_names) + SPACE["stage2_tap"]
 in2, tail2 = placed["s2_in_p"], placed["s2_tail"]
 latch_in2, latch_other2 = placed[in_names[2]], placed[other_names[0]]
 x_x2 = centre(latch_in2.drain_strips())
@@ -238,11 +222,11 @@ vss_high = y
 # SR latch: from the axis out, the inverter of the stage 2 output, the pull device and the keeper; the pull
 # device's drain faces the keeper's drain
 
-y += TAP + 600
+y += TAP + SPACE["sr"]
 outputs_n = ["s3_xpb_n", "s3_qb_n_in", "s3_qb_n_fb"]
 outputs_p = ["s3_xpb_p", "s3_qb_p_in", "s3_qb_p_fb"]
 rows3 = {"n": y}
-y += height(outputs_n + ["s3_q_n_in", "s3_q_n_fb", "s3_xnb_n"]) + 3150
+y += height(outputs_n + ["s3_q_n_in", "s3_q_n_fb", "s3_xnb_n"]) + SPACE["sr_rows"]
 rows3["p"] = y
 x = -CLOCK_GAP // 2
 for index in range(3):
@@ -254,13 +238,13 @@ for index in range(3):
         place(name, left, rows3[key], side, mirrored=index == 1)
         place(twin(name), -left - own, rows3[key], side, mirrored=index != 1)
     x -= size + CLOCK_GAP
-y = rows3["p"] + height(outputs_p + ["s3_q_p_in", "s3_q_p_fb", "s3_xnb_p"]) + 800
+y = rows3["p"] + height(outputs_p + ["s3_q_p_in", "s3_q_p_fb", "s3_xnb_p"]) + SPACE["sr_tap"]
 vdd_high = y
 y += TAP
 
 # outline, rails and wells
 
-half = max(max(-device.left, device.right) for device in placed.values()) + 300
+half = max(max(-device.left, device.right) for device in placed.values()) + FRAME
 x_vss, x_vdd = half - 350, half - 850
 rails = {}
 taps = (("vdd_low", vdd_low, "ntap1"), ("vss_low", vss_low, "ptap1"), ("vdd_mid", vdd_mid, "ntap1"),

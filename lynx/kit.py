@@ -6,6 +6,7 @@ from typing import NamedTuple
 
 KIT = "ihp-sg13g2"
 DEFAULT_ROOT = "/opt/pdk"
+GRID_NM = 5          # drawing grid
 BUILD = Path("build")
 
 MODELS = "libs.tech/ngspice/models"

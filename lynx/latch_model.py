@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lynx import design, energy, kit, latch_design, lookup, numbers, textfile
+from lynx import design, energy, kit, latch_design, latch_floorplan, lookup, numbers, textfile
 from lynx.predict import CORNERS, LOADS, OVERDRIVE, VDD
 
 BOLTZMANN = 1.380649e-23
@@ -84,17 +84,6 @@ RESET_STEPS = 4
 
 # stage 2 must see ten times its own offset sigma from stage 1 when its clock rises
 CK2_RULE = 10.0
-
-# Area. A device's footprint is its gate stack plus contacted diffusion along the length and the
-# poly end caps across the width, from the kit's contact (0.16 um), contact-to-gate (0.11 um) and
-# diffusion enclosure (0.07 um) rules. The present floor plan has four tap strips of 0.78 um across
-# the 10.08 um cell, and the overhead is the committed layout's 285.87 um2 bounding box over the
-# sum of the first cut's footprints and those strips.
-END_DIFFUSION = 0.34
-INNER_DIFFUSION = 0.38
-END_CAP = 0.18
-TIE_AREA = 4 * 0.78 * 10.08
-OVERHEAD = 2.642
 
 
 class ModelError(Exception):
@@ -575,14 +564,12 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
     return result
 
 
-def footprint(device: dict) -> float:
-    fingers = device["ng"]
-    length = fingers * device["l"] + (fingers - 1) * INNER_DIFFUSION + 2 * END_DIFFUSION
-    return (device["w"] / fingers + 2 * END_CAP) * length
-
-
 def area(point: dict) -> float:
-    return OVERHEAD * (sum(footprint(device) for device in point["devices"].values()) + TIE_AREA)
+    """The bounding box that the layout script draws for the point."""
+    try:
+        return latch_floorplan.area(point["devices"], point["structure"])
+    except latch_floorplan.FloorplanError as error:
+        raise ModelError(str(error)) from None
 
 
 def predict(point: dict, tables: lookup.Tables, corners=tuple(CORNERS), wiring: dict | None = None,

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from lynx import design, latch_accept, latch_calibrate, latch_design, latch_model, lookup, numbers, textfile
+from lynx import design, kit, latch_accept, latch_calibrate, latch_design, latch_model, lookup, numbers, textfile
 
 LIMITS = Path("signoff/sense_latch.limits.toml")
 MARGINS = Path("designs/sizer/latch_margins.toml")
@@ -56,7 +56,7 @@ FINGER = 1.5
 
 # The kit's drawing grid and the narrowest finger the layout draws, in um: a contacted diffusion, because the
 # kit's PCell draws a narrower one as a dog bone whose source and drain its LVS does not connect.
-GRID = 0.005
+GRID = kit.GRID_NM / 1000
 MIN_FINGER = 0.3
 
 # roles the layout draws as units that start and end on a source: the input pair's units of the cross-quad

@@ -539,9 +539,9 @@ def extracted_table(study: dict, tables: lookup.Tables, terms: dict, extracted_r
                 margins.append("bench failed")
         lines.append(f"| {LABELS[figure]} | {min(found):.2f} to {max(found):.2f} | " + " | ".join(margins) + " |")
     area = model["tt"].figures["area_um2"]
-    lines += ["", f"The area model gives {area:.1f} um2 for the first cut. Its overhead factor is fitted to the",
-              "committed layout, so this is the drawn area by construction and no test of the model. The",
-              "study points have no layout, so their area is not compared."]
+    lines += ["", f"The area model gives {area:.1f} um2 for the first cut, as the present layout script would draw",
+              "it. The first cut's own layout, from an earlier floor plan, is 285.9 um2, so the two are not",
+              "compared. The study points have no layout, so their area is not compared either."]
     return lines
 
 

@@ -57,9 +57,10 @@ def test_decision_count_is_fixed(counts, ok):
 
 # replica against the hand figure 2 x 4 kT gamma / gm, with gamma of 2/3 for a long channel
 
-@pytest.mark.xfail(reason="listed miss: the operating-point deck of lynx predict draws the stage 1 tail current "
-                   "through s1_tail alone, so for the split tail of the design point its hand density comes out "
-                   "at 0.80 of the replica's")
+@pytest.mark.xfail(reason="listed miss: for the design point of attempt 5 the density is 1.28 times the hand "
+                   "figure, inside its bounds, but the replica's current (774 uA) is 2.5 % under twice the "
+                   "current of lynx predict's operating-point deck (794 uA), against 2 %; with the split tail of "
+                   "attempt 4 the hand density came out at 0.80 of the replica's")
 def test_replica_density_near_hand_figure(at_root, tmp_path):
     current, density, _ = noise_bench.density(HEADER, tmp_path)
     devices = predict.read_point(noise_bench.DESIGN)

@@ -8,12 +8,12 @@ and it agrees with the sigma that signoff wrote to values.csv.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| tt | 200 | +1.125 | 5.965 |
-| tt_cold | 200 | +1.066 | 5.670 |
-| tt_hot | 200 | +1.187 | 6.604 |
-| ss_cold | 200 | +0.989 | 5.170 |
-| ss_hot | 200 | +1.180 | 6.156 |
-| ff_cold | 200 | +1.105 | 6.063 |
-| ff_hot | 200 | +1.149 | 7.079 |
+| tt | 200 | +0.345 | 3.739 |
+| tt_cold | 200 | +0.330 | 3.380 |
+| tt_hot | 200 | +0.346 | 4.393 |
+| ss_cold | 200 | +0.331 | 3.111 |
+| ss_hot | 200 | +0.351 | 4.022 |
+| ff_cold | 200 | +0.321 | 3.639 |
+| ff_hot | 200 | +0.320 | 4.739 |
 
-The largest sigma is 7.079 mV, at ff_hot.
+The largest sigma is 4.739 mV, at ff_hot.
