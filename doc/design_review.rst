@@ -300,9 +300,19 @@ minutes more than before.
 The sized design point makes the sign-off slower. Its ``signoff run`` of 2026-12-23, 20:35 to
 20:52 on 8 cores, took 17 min of wall time and 111 CPU minutes, against about 13 min for the first
 cut's run at 18:47 the same day, so the sign-off alone is close to the whole budget of 120 CPU
-minutes. No CI run on two cores was made for this point. The fresh-clone CI of commit e6eb154
-(8 cores, 2026-12-23 22:14) took 24 min 12 s of wall time and 131 CPU minutes, so on two cores
-it would take at least 65 minutes, over the budget.
+minutes. The fresh-clone CI of commit e6eb154 (8 cores, 2026-12-23 22:14) took 24 min 12 s of
+wall time and 131 CPU minutes.
+
+``.ci/run`` on a fresh clone of commit 4daa6a8, which holds attempt 4's point, under ``taskset -c
+0,1`` with an empty HOME on 2026-12-24 from 00:37, passed with ``SIGNOFF OPEN`` after 101 min 59 s
+of wall time and 187 CPU minutes. The sign-off's ``spec`` group took 4617 s of it and the faults
+419 s. The other six cores ran the sign-off, the 200-sample Monte Carlo and the schematic runs of
+attempt 5 all the while, so memory and cache were shared, and an idle two-core machine would be
+somewhat faster. The run is 42 minutes over the budget of 60 minutes. Attempt 5's ``signoff run``
+of 00:43 to 01:10 on 6 cores spent 1373 s in ``spec``, close to attempt 4's, so the design point
+of this commit is over the budget by about as much. Meeting it needs less sense latch work in
+CI, most of which is the noise bench and the 40-sample Monte Carlo at seven corners. No cut is
+made yet.
 
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
