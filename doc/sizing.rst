@@ -562,8 +562,8 @@ without these runs, and only its two acceptance runs are on the schematic.
      - 5.90 mV (``ff_hot``), 655 ps (``ss_hot``), 356 fJ (``ff_hot``), 0.05 mV systematic;
        after extraction 4.71 mV, 871 ps, 410 fJ, 0.15 mV, 501.7 um2
      - The design point (the sense latch document, Trust table). The first point to meet the
-       random offset, with the least energy and area of the sized points, for 148 ps more delay
-       than attempt 4 at ``ss_hot``. On the schematic the offset was predicted at 0.94 to 1.05,
+       random offset after extraction, with less energy and area than attempt 4's, for 148 ps
+       more delay at ``ss_hot``. On the schematic the offset was predicted at 0.94 to 1.05,
        delay at 0.85 to 1.00 and energy at 0.89 to 1.10; after extraction at 1.19 to 1.41,
        0.66 to 0.75 and 0.78 to 0.89. The delay miss is mostly wiring the search does not
        count (section Next correction). Stage 2 ended opposite to stage 1 in 15 and 9 of 40
@@ -599,8 +599,8 @@ The search predicts every point without wiring, and the margins file takes the f
 extraction factor of 1.19 for the delay. The sized points are larger and taller, and extraction
 added 1.27 to 1.31 to attempt 4's delay (signed off over its acceptance runs on the schematic
 at ``ff_hot`` and ``ss_hot``) and 1.29 to 1.36 to attempt 5's, at all seven corners, with 1.15
-to 1.23 on its energy against the 1.21 of the margins file (``make candidate-runs ATTEMPT=5``). With the wiring of attempt 5's
-extracted netlist added, its signed-off delay lies at 0.96 to 1.13 times the model's (the sense
+to 1.23 on its energy against the 1.21 of the margins file (``make candidate-runs ATTEMPT=5``).
+With the wiring of attempt 5's extracted netlist added, its signed-off delay lies at 0.96 to 1.13 times the model's (the sense
 latch document, Trust table). The next attempt therefore takes a wiring estimate into the search,
 from the floor plan of each point or at least from the last extracted layout, with the extraction
 margins measured again against it. It also needs the calibration refit with the runs of attempts
