@@ -308,11 +308,11 @@ wall time and 131 CPU minutes.
 of wall time and 187 CPU minutes. The sign-off's ``spec`` group took 4617 s of it and the faults
 419 s. The other six cores ran the sign-off, the 200-sample Monte Carlo and the schematic runs of
 attempt 5 all the while, so memory and cache were shared, and an idle two-core machine would be
-somewhat faster. The run is 42 minutes over the budget of 60 minutes. Attempt 5's ``signoff run``
-of 00:43 to 01:10 on 6 cores spent 1373 s in ``spec``, close to attempt 4's, so the design point
-of this commit is over the budget by about as much. Meeting it needs less sense latch work in
-CI, most of which is the noise bench and the 40-sample Monte Carlo at seven corners. No cut is
-made yet.
+somewhat faster. The same run on a fresh clone of commit 7675e13, which holds attempt 5's point,
+started at 03:26 on an otherwise idle machine and passed with ``SIGNOFF OPEN`` after 76 min 2 s
+of wall time and 139 CPU minutes, with 3309 s in ``spec`` and 301 s in the faults. That is 16
+minutes over the budget of 60 minutes. Meeting it needs less sense latch work in CI, most of
+which is the noise bench and the 40-sample Monte Carlo at seven corners. No cut is made yet.
 
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
