@@ -34,7 +34,8 @@ Ports
      - Sampling clock. The latch evaluates while it is high.
    * - ``inp``, ``inn``
      - input
-     - Differential input around the design point's common mode (0.877 V).
+     - Differential input around the design point's common mode (0.877 V), from a
+       low-impedance differential source (see Preamp interface).
    * - ``q``, ``qb``
      - output
      - Latched decision. ``q`` is high when ``inp`` is above ``inn``.
@@ -281,9 +282,18 @@ gate capacitance of the eight devices on ``inp`` at the bench's operating point 
 on ``inp`` (30.9 fF), a ratio of 0.92. The input pair of this point is 8.92 um by 0.425 um a
 unit against 6.54 um by 0.41 um for attempt 4, whose layout presented 22.4 fF to 23.3 fF in
 reset and 67 fF to 74 fF once decided (``make input-load-extracted`` of 2026-12-23 21:55), and
-the first cut's 12.1 fF to 12.6 fF and 38 fF to 42 fF. The bench drives the inputs from ideal
-sources, so the preamp's output impedance and the common-mode dip it causes (design review R20)
-are for the slice bench.
+the first cut's 12.1 fF to 12.6 fF and 38 fF to 42 fF.
+
+Every bench of this document drives the inputs from ideal sources, so both offset rows are shown
+only for a source of low differential impedance. In the layout ``ck2`` and ``s1_tail`` couple
+unequally into ``inp`` and ``inn`` (the ``inp``/``inn`` pair of ``make captable``), and each
+clock edge therefore kicks a differential charge into the driver while stage 1 integrates. An ideal source
+absorbs that charge. A source resistance turns it into systematic offset and can raise the
+random offset as well. No bench of ours drives the inputs through a resistance, and the size of
+that offset is not measured here. The driver must hold the two inputs together at the clock
+edges, which in the slice will be the job of the MIM capacitor across the two taps of each latch. The
+slice bench must show both offset rows with the preamp's real output impedance, together with
+the common-mode dip that the kickback causes (design review R20).
 
 Layout
 ------
