@@ -98,12 +98,22 @@ class Sheet:
         self.box("metal2", x - pad, y - pad, x + pad, y + pad, both)
         self.box("metal3", x - pad, y - pad, x + pad, y + pad, both)
 
-    def stack(self, x, y, both=False, upright=False):
-        """Metal1 up to Metal3. The Metal2 between is stretched to its least area, across or upright."""
-        self.via1(x, y, both)
+    def stack(self, x, y, both=False, upright=False, toward=None, lower=True):
+        """Metal1 up to Metal3, or Metal2 to Metal3 without the lower via. The Metal2 between is stretched to its
+        least area, across or upright about the via, or from the via towards one side (left, right, down or up)
+        where the other side is taken."""
+        if lower:
+            self.via1(x, y, both)
         self.via2(x, y, both)
         long, short = M2_PAD_LONG // 2, VIA // 2 + M2_AROUND_VIA
-        if upright:
+        if toward:
+            reach = M2_PAD_LONG - short
+            left, right, bottom, top = {"left": (x - reach, x + short, y - short, y + short),
+                                        "right": (x - short, x + reach, y - short, y + short),
+                                        "down": (x - short, x + short, y - reach, y + short),
+                                        "up": (x - short, x + short, y - short, y + reach)}[toward]
+            self.box("metal2", left, bottom, right, top, both)
+        elif upright:
             self.box("metal2", x - short, y - long, x + short, y + long, both)
         else:
             self.box("metal2", x - long, y - short, x + long, y + short, both)

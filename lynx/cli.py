@@ -102,7 +102,8 @@ def size_command(arguments: argparse.Namespace) -> int:
         return search_command(arguments)
     try:
         point = latch_model.read_point(arguments.predict)
-        wiring = latch_model.read_wiring(Path(arguments.netlist)) if arguments.netlist else None
+        wiring = (latch_model.read_wiring(Path(arguments.netlist)) if arguments.netlist
+                  else latch_model.floorplan_wiring(point))
         if arguments.bench:
             for line in latch_model.bench(point, Path(arguments.tables), arguments.bench, wiring):
                 print(line)
@@ -112,7 +113,7 @@ def size_command(arguments: argparse.Namespace) -> int:
                                           calibration=calibration)
     except (lookup.TableError, latch_calibrate.CalibrationError) as error:
         raise latch_model.ModelError(str(error)) from None
-    show(latch_model.report(predictions, arguments.predict, arguments.netlist,
+    show(latch_model.report(predictions, arguments.predict, arguments.netlist or (wiring and "the floor plan"),
                              calibration and f"{arguments.calibration} ({calibration.run})"), arguments.report)
     return 0
 

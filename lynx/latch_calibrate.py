@@ -107,7 +107,9 @@ def weighted_fit(features: np.ndarray, target: np.ndarray, names: tuple, what: s
 
 
 def fit_offset(found: list[Case], timed: list[latch_model.Prediction]) -> dict[str, float]:
-    features = np.array([[sum((prediction.offset[group] * 1e3) ** 2 for group in groups)
+    # the b node capacitors scale every group alike
+    features = np.array([[prediction.bias["cap_factor"] ** 2 * sum((prediction.offset[group] * 1e3) ** 2
+                                                                  for group in groups)
                           for groups in OFFSET_FEATURES.values()] for prediction in timed])
     target = np.array([case.simulated["offset_mv"] ** 2 for case in found])
     fitted = weighted_fit(features, target, tuple(OFFSET_FEATURES), "offset")

@@ -17,8 +17,10 @@ PORTS = ["ck", "inp", "inn", "q", "qb", "vdd", "vss"]
 SR_LATCHES = ("nand", "symmetric")
 TAILS = ("switch", "split")
 STAGE2 = ("nmos", "pmos")
-STRUCTURE = {"sr": SR_LATCHES, "tail": TAILS, "stage2": STAGE2}
-DEFAULT = {"stage2": "nmos"}
+# A deliberate capacitor on each stage 1 b node, an nmos whose gate is the node, lengthens the integration
+CAPS = ("none", "mos")
+STRUCTURE = {"sr": SR_LATCHES, "tail": TAILS, "stage2": STAGE2, "cap": CAPS}
+DEFAULT = {"stage2": "nmos", "cap": "none"}
 
 CLOCK = ("ckb", "ck1", "ck1b", "ck2")
 CLOCK_NETS = {"ckb": ("ck", "ck_b"), "ck1": ("ck_b", "ck1"), "ck1b": ("ck1", "ck1_b"), "ck2": ("ck1_b", "ck2"),
@@ -86,6 +88,7 @@ def roles(structure: dict) -> list[str]:
     structure = checked(structure)
     found = [f"{stage}_{side}" for stage in clock_stages(structure)[0] for side in ("n", "p")]
     found += ["s1_tail", *(["s1_tail_late"] if structure["tail"] == "split" else []), "s1_in", "s1_dummy"]
+    found += ["s1_cap_b"] if structure["cap"] == "mos" else []
     found += [f"s1_{role}" for role in STAGE[2:]]
     found += [f"s2_{role}" for role in STAGE]
     return found + list(SR_ROLES[structure["sr"]])
@@ -131,6 +134,9 @@ def devices(sizes: dict[str, Size], structure: dict) -> list[dict]:
             found.append(device(f"s1_in_{side}_{unit}", "nmos", f"s1_b{side}", gate, "s1_tail", sizes["s1_in"]))
     for index in range(1, 5):
         found.append(device(f"s1_dummy_{index}", "nmos", "vss", "vss", "vss", sizes["s1_dummy"]))
+    if structure["cap"] == "mos":
+        for side in ("p", "n"):
+            found.append(device(f"s1_cap_b{side}", "nmos", "vss", f"s1_b{side}", "vss", sizes["s1_cap_b"]))
     found += latch_stage("s1", "ck1", sizes)
 
     # stage 2 on the stage 1 outputs
@@ -270,6 +276,7 @@ def representative(role: str) -> str:
     special = {
         "s1_in": "s1_in_p_a", "s1_dummy": "s1_dummy_1", "s2_in": "s2_in_p",
         "s1_pre_b": "s1_pre_bp", "s1_pre_x": "s1_pre_xp", "s2_pre_b": "s2_pre_bp", "s2_pre_x": "s2_pre_xp",
+        "s1_cap_b": "s1_cap_bp",
         "s3_n_in": "s3_q_n_in", "s3_n_fb": "s3_q_n_fb", "s3_p_in": "s3_q_p_in", "s3_p_fb": "s3_q_p_fb",
         "s3_inv_n": "s3_xpb_n", "s3_inv_p": "s3_xpb_p", "s3_pull_n": "s3_q_n_in", "s3_pull_p": "s3_q_p_in",
         "s3_keep_n": "s3_q_n_fb", "s3_keep_p": "s3_q_p_fb",
@@ -287,7 +294,8 @@ def structure_of(point_devices: list[dict]) -> dict:
     by_name = {entry["name"]: entry for entry in point_devices}
     stage2 = by_name["s2_tail"]["kind"] if "s2_tail" in by_name else "nmos"
     return {"sr": "symmetric" if "s3_xpb_n" in by_name else "nand",
-            "tail": "split" if "s1_tail_late" in by_name else "switch", "stage2": stage2}
+            "tail": "split" if "s1_tail_late" in by_name else "switch", "stage2": stage2,
+            "cap": "mos" if "s1_cap_bp" in by_name else "none"}
 
 
 # writing

@@ -31,6 +31,7 @@ GROUPS = {
     "clock": "ck",
     "input": "s1_in_",
     "dummy": "s1_dummy_",
+    "cap": "s1_cap_",
     "tail": "s1_tail",
     "latch_n": "s1_latch_n_",
     "latch_p": "s1_latch_p_",
@@ -78,12 +79,29 @@ INNER_VSB = 0.6
 NODE_STEPS = 120
 
 # Every precharged node must settle within the low phase of the benches' 2 ns clock (high for 0.95 ns,
-# 50 ps edges), which four half-swing times of its precharge device take as about 1 % of vdd.
+# 50 ps edges), taken as 2.5 half-swing times of its precharge device. Four were taken before the floor plan's
+# wiring came into the model; with it, attempt 6's first dense point read 1.47 at ss_hot on four and still reset
+# fully in every noise-bench cycle of its extracted layout (the sizing document, section Rules).
 CLOCK_LOW = 0.95e-9
-RESET_STEPS = 4
+RESET_STEPS = 2.5
 
 # stage 2 must see ten times its own offset sigma from stage 1 when its clock rises
 CK2_RULE = 10.0
+
+# q must be set while stage 2 still holds its decision, before its clock falls a buffer delay after the 0.95 ns
+# high phase, for an input as small as the noise (0.1 mV), which stage 1 takes ln(50) time constants longer to
+# regenerate than the 5 mV of the delay row. The predicted time, with the floor plan's wiring, is taken as it is,
+# because attempt 6's first dense point read 1.10 at ss_cold and decided every noise-bench cycle at ss_hot.
+CLOCK_HIGH = 0.95e-9
+DECIDE_MARGIN = 1.0
+SMALL_INPUT = 0.1e-3
+
+# The offset falls as a capacitor on each b node lengthens the integration, as (Cb / (Cb - C))^-0.63, a fit to
+# offset_mc on attempt 5's extracted netlist with its b node, ck1 and ck2 wiring scaled to a dense floor plan and
+# 4 fF or 8 fF added on each b node (ff_hot and tt_hot, 2026-12-24, the sizing document, section Capacitors). No
+# more is credited than at a ratio of 2.5, the largest that a signed-off layout has held it to.
+CAP_EXPONENT = 0.63
+CAP_RATIO = 2.5
 
 
 class ModelError(Exception):
@@ -92,6 +110,10 @@ class ModelError(Exception):
 
 class BiasError(ModelError):
     """No operating point of a stage, which a search takes as a point that misses."""
+
+
+class PlaceError(ModelError):
+    """A point that the layout script cannot draw, which a search takes as a point that misses."""
 
 
 # kit terms
@@ -144,7 +166,7 @@ def from_design(point: dict, path: Path | str) -> dict:
                              f"{', '.join(GROUPS.values())}")
         groups[group].append(name)
     for group, prefix in GROUPS.items():
-        if group != "dummy" and not groups[group]:
+        if group not in ("dummy", "cap") and not groups[group]:
             raise ModelError(f"{path}: no {group} group, no device name starts with {prefix}")
     for name, kind in ROLES.items():
         if name not in devices:
@@ -270,10 +292,13 @@ def node_capacitance(corner: Corner, point: dict, wiring: dict[str, float] | Non
         if not members:
             continue
         lengths = [device["l"] for device in members]
+        # a b node capacitor's gate sits near vdd over a channel with no drain voltage
+        capacitor = [device["name"].startswith(GROUPS["cap"]) for device in members]
         for terminal, quantity, vgs in (("g", "cgg", VDD / 2), ("d", "cdd", 0.0), ("s", "css", 0.0)):
             # one lookup for every device of the kind
-            values = corner.tables[kind].evaluate(quantity, {"l_um": lengths, "vgs": [vgs] * len(members),
-                                                             "vds": [VDD / 2] * len(members),
+            gates = [VDD if terminal == "g" and cap else vgs for cap in capacitor]
+            drains = [0.0 if terminal == "g" and cap else VDD / 2 for cap in capacitor]
+            values = corner.tables[kind].evaluate(quantity, {"l_um": lengths, "vgs": gates, "vds": drains,
                                                              "vsb": [0.0] * len(members)})
             for device, value in zip(members, values):
                 if not math.isfinite(value):
@@ -492,8 +517,11 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         "stage2": stage2,
         "sr": 0.0,
     }
-    result.figures["offset_mv"] = math.sqrt(sum(calibration.offset[group] * value ** 2
-                                                for group, value in result.offset.items())) * 1e3
+    capacitor = sum(corner.device(devices[name], "cgg", VDD, 0.0) for name in point["groups"].get("cap", [])
+                    if devices[name]["pins"]["g"] == latch_n["pins"]["s"])
+    cap_factor = min(one["cb"] / (one["cb"] - capacitor), CAP_RATIO) ** -CAP_EXPONENT
+    result.figures["offset_mv"] = cap_factor * math.sqrt(sum(calibration.offset[group] * value ** 2
+                                                             for group, value in result.offset.items())) * 1e3
 
     # The ck2 rule: stage 1's difference at the 5 mV overdrive when stage 2's clock rises, against ten
     # times stage 2's own offset sigma; a figure above 1 breaks it. It takes the physical integration and
@@ -547,6 +575,9 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         resets[name] = RESET_STEPS * step_time(caps[device["pins"]["d"]], drive_current(corner, device))
     slowest = max(resets, key=lambda name: (resets[name], name))
     result.figures["reset_rule"] = resets[slowest] / CLOCK_LOW
+    small = tau * math.log(OVERDRIVE / SMALL_INPUT)
+    result.figures["decide_rule"] = ((result.figures["delay_ps"] * 1e-12 + small) * DECIDE_MARGIN
+                                     / (CLOCK_HIGH + late))
     result.bias["reset_ps"] = resets[slowest] * 1e12
 
     result.figures["area_um2"] = area(point)
@@ -558,6 +589,8 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
         "tau_ps": one["tau"] * 1e12,
         "cb_ff": one["cb"] * 1e15,
         "cx_ff": one["cx"] * 1e15,
+        "capacitor_ff": capacitor * 1e15,
+        "cap_factor": cap_factor,
         "stage1_gain_at_stage2": stage1_gain,
         "stage2_current_ua": two["current"] * 1e6,
     }
@@ -565,11 +598,24 @@ def predict_corner(corner: Corner, point: dict, terms: dict, wiring: dict | None
 
 
 def area(point: dict) -> float:
-    """The bounding box that the layout script draws for the point."""
+    """The bounding box that the layout script draws for the point; not a number for a structure that the
+    script does not draw."""
+    if not latch_floorplan.drawn(point["structure"]):
+        return math.nan
     try:
         return latch_floorplan.area(point["devices"], point["structure"])
     except latch_floorplan.FloorplanError as error:
-        raise ModelError(str(error)) from None
+        raise PlaceError(f"{point['path']}: {error}") from None
+
+
+def floorplan_wiring(point: dict) -> dict[str, float]:
+    """The wiring that the floor plan estimates for a point the layout script draws, and none for another."""
+    if not latch_floorplan.drawn(point["structure"]):
+        return {}
+    try:
+        return latch_floorplan.wiring(point["devices"], point["structure"])
+    except latch_floorplan.FloorplanError as error:
+        raise PlaceError(f"{point['path']}: {error}") from None
 
 
 def predict(point: dict, tables: lookup.Tables, corners=tuple(CORNERS), wiring: dict | None = None,

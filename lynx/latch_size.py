@@ -11,9 +11,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from lynx import design, kit, latch_accept, latch_calibrate, latch_design, latch_model, lookup, numbers, textfile
+from lynx import (design, kit, latch_accept, latch_calibrate, latch_design, latch_floorplan, latch_model, lookup,
+                  numbers, textfile)
 
 LIMITS = Path("signoff/sense_latch.limits.toml")
+PENDING = Path("signoff/pending")
+CELL = "sense_latch"
 MARGINS = Path("designs/sizer/latch_margins.toml")
 SEED = Path("designs/sizer/latch_seed.toml")
 CALIBRATION = latch_calibrate.CALIBRATION
@@ -25,7 +28,9 @@ MARGIN_KINDS = ("extraction", "model", "samples")
 SEARCH_CORNERS = ("ff_hot", "ss_hot", "ss_cold")
 
 # Variables of the search: role or group of roles, what is varied, and the range. The common mode stops at
-# the preamp's floor of design review R11.
+# the preamp's floor of design review R11. The stage 1 tail stops at 0.3 um long, because longer tails left q
+# stuck at ff_hot on the schematic, and attempt 6's point with a 0.44 um tail gave no ones at 0.1 mV above
+# its trip point in the noise bench at ff_hot.
 VARIABLES = (
     ("input_w", ("s1_in",), "w", 1.0, 12.0),
     ("input_l", ("s1_in",), "l", 0.13, 1.0),
@@ -34,8 +39,8 @@ VARIABLES = (
     ("latch_p_w", ("s1_latch_p",), "w", 0.5, 8.0),
     ("latch_p_l", ("s1_latch_p",), "l", 0.13, 1.0),
     ("tail_w", ("s1_tail",), "w", 0.5, 8.0),
-    ("precharge_w", ("s1_pre_b", "s1_pre_x"), "w", 0.3, 2.0),
-    ("tail_l", ("s1_tail",), "l", 0.13, 0.5),
+    ("precharge_w", ("s1_pre_b", "s1_pre_x"), "w", 0.3, 4.0),
+    ("tail_l", ("s1_tail",), "l", 0.13, 0.3),
     ("clock", "clock", "scale", 0.5, 2.0),
     ("ck2_delay", "delay", "scale", 0.3, 3.0),
     ("stage2", "stage2", "scale", 0.5, 2.0),
@@ -43,12 +48,14 @@ VARIABLES = (
     ("common_mode", None, "common_mode", 0.87, 0.9),
 )
 LATE_TAIL = ("late_tail_w", ("s1_tail_late",), "w", 1.0, 8.0)
+CAPACITOR = ("cap_w", ("s1_cap_b",), "w", 0.3, 12.0)
 
 # the models' rules, each a figure that must stay at 1 or below: stage 1 ahead of stage 2 when stage 2's
 # clock rises, and every precharged node reset within the clock's low phase
 RULES = {
     "ck2_rule": "ten times stage 2's offset sigma over stage 1's difference when stage 2's clock rises",
-    "reset_rule": "four half-swing times of the slowest precharge over the clock's low phase",
+    "reset_rule": "2.5 half-swing times of the slowest precharge over the clock's low phase",
+    "decide_rule": "the delay at 0.1 mV over the time until stage 2's clock falls",
 }
 
 # a finger of about this width, in um
@@ -63,14 +70,20 @@ MIN_FINGER = 0.3
 SOURCE_ENDED = ("s1_in",)
 
 # settings of scipy's differential evolution, fixed so that the same tables give the same point: a short
-# search of every structure, then a longer one of the best few from where the short one ended
+# search of every structure, then a long one of the best from where the short one ended; 30 generations left the
+# search short of points that 80 found, with the area and the met rows held (attempt 6)
 SEARCH = {"popsize": 4, "maxiter": 10, "seed": 11, "tol": 0.0, "polish": False, "init": "sobol"}
-REFINE = {**SEARCH, "popsize": 8, "maxiter": 30}
-REFINED = 2
+REFINE = {**SEARCH, "popsize": 8, "maxiter": 80}
+REFINED = 1
 
-# a broken rule costs this much score per unit, so that the search keeps to the rules however far the
-# rows are from their limits
-RULE_WEIGHT = 10.0
+# A broken rule costs this much score per unit, so that the search keeps to the rules however far the rows are
+# from their limits, because a point that breaks one does not work. A row that has been met (one not in
+# signoff/pending) must hold again, so each unit of its share above its limit costs more than any pending row
+# can gain. The area is the drawn box itself, with no margin to spend, so no point over it is traded for any
+# other row.
+RULE_WEIGHT = 1000.0
+HELD_WEIGHT = 100.0
+EXACT = {"area_um2": 1e6}
 
 
 class SizeError(Exception):
@@ -136,7 +149,9 @@ def tables_hash(folder: Path) -> str:
 # candidates
 
 def variables(structure: dict) -> tuple:
-    return VARIABLES + ((LATE_TAIL,) if structure["tail"] == "split" else ())
+    structure = latch_design.checked(structure)
+    return (VARIABLES + ((LATE_TAIL,) if structure["tail"] == "split" else ())
+            + ((CAPACITOR,) if structure["cap"] == "mos" else ()))
 
 
 def fingers(width: float, role: str = "") -> int:
@@ -217,9 +232,34 @@ class Outcome:
     refusal: str | None = None
 
 
-def judge(predictions: dict, limits: dict, margins: dict) -> tuple[float, dict[str, tuple[str, float]]]:
-    """The largest share of its limit that any row takes, with its margins, and each row's worst corner.
-    Each rule counts as a row whose limit is 1, with no margin."""
+def read_pending(path: Path = PENDING, cell: str = CELL) -> set[str]:
+    """The rows of the specification that the pending list holds open for the cell; '*' stands for every row."""
+    text = textfile.read(path, "pending list", "a pending list", SizeError)
+    rows = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        parts = fields[0].split(":")
+        if len(parts) < 2 or not all(parts) or len(fields) < 2:
+            raise SizeError(f"{path}:{number}: a row is a key such as {cell}:spec:delay and its reason, "
+                            f"not {line.strip()!r}")
+        if len(parts) == 3 and parts[0] == cell and parts[1] == "spec":
+            rows.add(parts[2])
+    return rows
+
+
+def pending_figures(rows: set[str]) -> set[str]:
+    """The model figures of the pending rows."""
+    if "*" in rows:
+        return set(latch_model.ROWS.values())
+    return {figure for row, figure in latch_model.ROWS.items() if row in rows}
+
+
+def judge(predictions: dict, limits: dict, margins: dict, pending: set[str] = frozenset()) -> tuple[float, dict]:
+    """The largest share of its limit that any row takes, with its margins, and each row's worst corner. Each
+    rule counts as a row whose limit is 1, with no margin. A row that is not pending, and every rule, adds a
+    weighted cost for each unit of share above its limit."""
     worst = {}
     for figure in limits:
         worst[figure] = latch_model.worst(predictions, figure)
@@ -227,7 +267,9 @@ def judge(predictions: dict, limits: dict, margins: dict) -> tuple[float, dict[s
     for rule in RULES:
         worst[rule] = latch_model.worst(predictions, rule)
     broken = sum(max(0.0, worst[rule][1] - 1.0) for rule in RULES)
-    return max(*shares.values(), *(worst[rule][1] for rule in RULES)) + RULE_WEIGHT * broken, worst
+    excess = sum(EXACT.get(figure, HELD_WEIGHT) * max(0.0, taken - 1.0)
+                 for figure, taken in shares.items() if figure not in pending)
+    return max(*shares.values(), *(worst[rule][1] for rule in RULES)) + RULE_WEIGHT * broken + excess, worst
 
 
 def share(worst: dict, limits: dict, margins: dict, figure: str) -> float:
@@ -248,25 +290,29 @@ def binding(worst: dict, limits: dict, margins: dict) -> str:
 
 
 def search(structure: dict, seed: dict, tables: lookup.Tables, limits: dict, margins: dict, terms: dict,
-           settings: dict, calibration: latch_model.Calibration, start: np.ndarray | None = None) -> Outcome:
+           settings: dict, calibration: latch_model.Calibration, start: np.ndarray | None = None,
+           pending: set[str] = frozenset()) -> Outcome:
     bounds = [(low, high) for _, _, _, low, high in variables(structure)]
 
     def score(x: np.ndarray) -> float:
         built = build(x, structure, seed, "search", "search")
         point = latch_model.from_design(built, "search")
         try:
-            predictions = latch_model.predict(point, tables, SEARCH_CORNERS, terms=terms, calibration=calibration)
-        except latch_model.BiasError:
-            # a point the models cannot bias scores as if it missed every row by far
-            return 100.0
-        return judge(predictions, limits, margins)[0]
+            predictions = latch_model.predict(point, tables, SEARCH_CORNERS, latch_model.floorplan_wiring(point),
+                                              terms=terms, calibration=calibration)
+        except (latch_model.BiasError, latch_model.PlaceError):
+            # a point the models cannot bias, or the layout cannot draw, scores as if it missed every row by far
+            return 1e6
+        return judge(predictions, limits, margins, pending)[0]
 
     found = differential_evolution(score, bounds, x0=start, **settings)
     return Outcome(structure, found.x, float(found.fun), {}, {})
 
 
 def structures() -> list[dict]:
-    return [dict(zip(latch_design.STRUCTURE, choice)) for choice in itertools.product(*latch_design.STRUCTURE.values())]
+    """Every structure that the layout script draws."""
+    found = [dict(zip(latch_design.STRUCTURE, choice)) for choice in itertools.product(*latch_design.STRUCTURE.values())]
+    return [structure for structure in found if latch_floorplan.drawn(structure)]
 
 
 def seed_sizes(path: Path = SEED) -> dict[str, latch_design.Size]:
@@ -295,6 +341,7 @@ class Result:
     settings: dict
     calibration: latch_model.Calibration
     refused: list[Outcome]
+    pending: set[str] = frozenset()
 
     @property
     def meets(self) -> bool:
@@ -309,6 +356,7 @@ class Result:
 
 
 def name_of(structure: dict) -> str:
+    structure = {**latch_design.DEFAULT, **structure}
     return "/".join(structure[key] for key in latch_design.STRUCTURE)
 
 
@@ -325,13 +373,14 @@ def loaded(folder: Path) -> tuple[lookup.Tables, dict]:
 
 def search_structure(task: tuple) -> Outcome:
     """One structure's search and its point predicted at every corner; a process of its own runs it."""
-    structure, tables_folder, limits, margins, seed, settings, calibration, digest, start = task
+    structure, tables_folder, limits, margins, seed, settings, calibration, digest, start, pending = task
     tables, terms = loaded(tables_folder)
-    outcome = search(structure, seed, tables, limits, margins, terms, settings, calibration, start)
+    outcome = search(structure, seed, tables, limits, margins, terms, settings, calibration, start, pending)
     built = build(outcome.x, structure, seed, "", digest)
-    predictions = latch_model.predict(latch_model.from_design(built, "search"), tables, terms=terms,
+    point = latch_model.from_design(built, "search")
+    predictions = latch_model.predict(point, tables, wiring=latch_model.floorplan_wiring(point), terms=terms,
                                       calibration=calibration)
-    outcome.score, outcome.worst = judge(predictions, limits, margins)
+    outcome.score, outcome.worst = judge(predictions, limits, margins, pending)
     outcome.point = {"design": built, "predictions": predictions}
     return outcome
 
@@ -345,8 +394,10 @@ def in_processes(tasks: list[tuple], cores: int) -> list[Outcome]:
 
 def run(tables_folder: Path, limits_path: Path = LIMITS, margins_path: Path = MARGINS, seed_path: Path = SEED,
         choices: list[dict] | None = None, settings: dict | None = None, calibration_path: Path = CALIBRATION,
-        accept=None, accept_folder: Path = ACCEPT_FOLDER, cores: int = 1, refine: dict | None = None) -> Result:
+        accept=None, accept_folder: Path = ACCEPT_FOLDER, cores: int = 1, refine: dict | None = None,
+        pending_path: Path = PENDING) -> Result:
     limits, left = read_limits(limits_path)
+    pending = pending_figures(read_pending(pending_path))
     calibration, calibrated = latch_calibrate.load(calibration_path)
     margins = read_margins(margins_path, calibrated, f"{calibration_path.as_posix()} ({calibration.run})")
     seed = seed_sizes(seed_path)
@@ -356,7 +407,7 @@ def run(tables_folder: Path, limits_path: Path = LIMITS, margins_path: Path = MA
     settings = settings or SEARCH
     refine = REFINE if refine is None else refine
 
-    tasks = [(structure, tables_folder, limits, margins, seed, settings, calibration, digest, None)
+    tasks = [(structure, tables_folder, limits, margins, seed, settings, calibration, digest, None, pending)
              for structure in choices or structures()]
     searched = in_processes(tasks, cores)
 
@@ -364,14 +415,14 @@ def run(tables_folder: Path, limits_path: Path = LIMITS, margins_path: Path = MA
     if refine:
         order = sorted(range(len(searched)), key=lambda index: (searched[index].score, index))[:REFINED]
         again = in_processes([(searched[index].structure, tables_folder, limits, margins, seed, refine, calibration,
-                               digest, searched[index].x) for index in order], cores)
+                               digest, searched[index].x, pending) for index in order], cores)
         for index, outcome in zip(order, again):
             if outcome.score < searched[index].score:
                 searched[index] = outcome
 
     accept = accept or latch_accept.accept
     best, refused = choose(searched, accept, accept_folder, margins["model"]["delay_ps"])
-    return Result(best, searched, limits, left, margins, digest, settings, calibration, refused)
+    return Result(best, searched, limits, left, margins, digest, settings, calibration, refused, pending)
 
 
 def beyond_model(outcome: Outcome, tolerance: float) -> str | None:
@@ -430,6 +481,8 @@ def design_point(result: Result, tables_folder: Path, margins_path: Path) -> dic
         "score": round(best.score, 4),
         "limits": {figure: limit for figure, limit in result.limits.items()},
         "not_predicted": result.left,
+        "held": [figure for figure in result.limits if figure not in result.pending],
+        "pending": [figure for figure in result.limits if figure in result.pending],
         "margins": {figure: round(factor(result.margins, figure), 4) for figure in result.limits},
         "margin_runs": {kind: result.margins[kind]["run"] for kind in MARGIN_KINDS},
         "margins_file": margins_path.as_posix(),

@@ -16,8 +16,10 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORN
 
 # A prediction far above the true sigma leaves a level with no ones or no zeros, or both levels so far
 # out that the fit is loose, so the levels are moved in by half and the decisions run again, at most
-# this often. A fit whose standard error is still above this share of its sigma fails, because its
-# figure could lie either side of the limit.
+# this often. Each move also centres the levels on the trip point that the run showed, because a slow
+# latch can trip 0.2 mV to 0.3 mV away under this bench's clock from where offset_mc's clock puts it
+# (attempt 6's point at ff_hot). A fit whose standard error is still above this share of its sigma
+# fails, because its figure could lie either side of the limit.
 MOVES = 2
 LOOSEST = 0.3
 
@@ -115,7 +117,28 @@ def measured(header: str, cell: str, trip: float, predicted: float, amplitude: f
                                  f"decisions_{moves}")
         if moves == MOVES or usable(levels):
             return levels, late, moves
+        trip = centred(levels)
         distance /= 2
+
+
+def centred(levels: tuple) -> float:
+    """The trip point that the two levels show, where the probit of the fraction of ones, read straight
+    between them, crosses zero. A level with no ones or no zeros counts as half a decision from its end, and
+    two levels of one kind put the trip their spacing beyond the outer one."""
+    low, high = sorted(levels, key=lambda level: level.level_mv)
+    spacing = high.level_mv - low.level_mv
+    if low.ones == low.count and high.ones == high.count:
+        return low.level_mv - spacing
+    if low.ones == 0 and high.ones == 0:
+        return high.level_mv + spacing
+
+    def probit(level):
+        return noise.norm.ppf(min(max(level.ones, 0.5), level.count - 0.5) / level.count)
+
+    z_low, z_high = probit(low), probit(high)
+    if z_high <= z_low:
+        return (low.level_mv + high.level_mv) / 2
+    return low.level_mv - z_low / (z_high - z_low) * spacing
 
 
 def usable(levels: tuple) -> bool:

@@ -60,7 +60,7 @@ def test_layout_device_shown_at_its_origin(deck_runs, tmp_path):
         klayout_lvs.judge(report, log, TOP)
     assert re.search(
         r"device sg13_lv_nmos at \(-?[\d.]+, -?[\d.]+\) um / S2_TAIL \(sg13_lv_nmos\): "
-        r"matched with a warning on parameters or ambiguity, W 1.55 / 2.325$",
+        r"matched with a warning on parameters or ambiguity, W 2.2 / 3.3$",
         str(failure.value),
         re.MULTILINE,
     )

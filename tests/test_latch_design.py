@@ -31,7 +31,7 @@ def restructured(sizes, structure, extra):
 
 def test_first_cut_built_again_from_its_sizes(first_cut, first_sizes):
     structure = latch_design.structure_of(first_cut["device"])
-    assert structure == {"sr": "nand", "tail": "switch", "stage2": "nmos"}
+    assert structure == {"sr": "nand", "tail": "switch", "stage2": "nmos", "cap": "none"}
     built = latch_design.point(first_sizes, structure, "first cut", "note")
     for table in ("device", "names", "mirror", "energy"):
         assert built[table] == first_cut[table]
@@ -55,6 +55,18 @@ def test_every_structure_builds_and_reads_back(first_sizes, structure, extra, tm
     assert loaded["device"] == built["device"]
     point = latch_model.read_point(path)
     assert point["structure"] == latch_design.checked(structure)
+
+
+def test_b_node_capacitors_are_nmos_gates_on_the_b_nodes(first_sizes):
+    structure = {"sr": "nand", "tail": "switch", "stage2": "nmos", "cap": "mos"}
+    sizes = {**first_sizes, "s1_cap_b": latch_design.Size(2.0, 0.5, 2)}
+    built = latch_design.point(sizes, structure, "study", "note")
+    by_name = {entry["name"]: entry for entry in built["device"]}
+    for side in ("p", "n"):
+        assert by_name[f"s1_cap_b{side}"]["kind"] == "nmos"
+        assert by_name[f"s1_cap_b{side}"]["pins"] == {"d": "vss", "g": f"s1_b{side}", "s": "vss", "b": "vss"}
+    assert latch_design.structure_of(built["device"]) == structure
+    assert latch_design.sizes_of(built["device"], structure)["s1_cap_b"] == latch_design.Size(2.0, 0.5, 2)
 
 
 def test_split_tail_moves_stage_2_to_ck3(first_sizes):
@@ -112,7 +124,7 @@ PMOS_STAGE2 = {"ck2b_n": latch_design.Size(0.5), "ck2b_p": latch_design.Size(1.0
 
 
 def test_pmos_stage_2_rests_at_ground_and_sets_a_nor_latch(first_sizes, tmp_path):
-    structure = {"sr": "nand", "tail": "switch", "stage2": "pmos"}
+    structure = {"sr": "nand", "tail": "switch", "stage2": "pmos", "cap": "none"}
     built = latch_design.point(restructured(first_sizes, structure, PMOS_STAGE2), structure, "study", "note")
     by_name = {entry["name"]: entry for entry in built["device"]}
     assert by_name["ck2b_n"]["pins"]["d"] == "ck2_b"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lynx import cli, design, latch_model, lookup
+from lynx import cli, design, latch_design, latch_model, lookup
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "designs/first_cut.toml"
@@ -53,7 +53,7 @@ def test_every_corner_predicted(first_cut):
     assert list(first_cut) == list(latch_model.CORNERS)
     for found in first_cut.values():
         assert set(found.figures) == {"offset_mv", "delay_ps", "energy_fj", "noise_mv", "noise_input_mv", "area_um2",
-                                      "ck2_rule", "reset_rule"}
+                                      "ck2_rule", "reset_rule", "decide_rule"}
         assert set(found.offset) == set(latch_model.OFFSET_GROUPS)
         assert all(value > 0 and math.isfinite(value) for value in found.figures.values())
 
@@ -121,6 +121,59 @@ def test_ck2_rule_by_hand(first_cut):
     assert 10 < bias["stage2_own_mv"] < 20
 
 
+def with_capacitors(width: float) -> dict:
+    base = design.read(ROOT / DESIGN)
+    structure = {**latch_design.structure_of(base["device"]), "cap": "mos"}
+    sizes = {**latch_design.sizes_of(base["device"], latch_design.structure_of(base["device"])),
+             "s1_cap_b": latch_design.Size(width, 0.5, 1)}
+    return latch_model.from_design(latch_design.point(sizes, structure, "test", "test"), "test")
+
+
+def test_b_node_capacitor_lowers_the_offset_by_its_share(tables, first_cut):
+    # 0.6 um by 0.5 um of gate: the table's cgg at VGS = VDD and no drain voltage, and the offset of the first cut
+    # times (Cb / (Cb - C))^-0.63 with the capacitor in Cb
+    found = latch_model.predict(with_capacitors(0.6), tables, ("ff_hot",))["ff_hot"]
+    capacitor = 0.6 * latch_model.Corner(tables, "ff_hot").value("nmos", "cgg", 0.5, 1.2, 0.0)
+    assert 1e-15 < capacitor < 8e-15
+    assert found.bias["capacitor_ff"] == pytest.approx(capacitor * 1e15)
+    cb = found.bias["cb_ff"] * 1e-15
+    assert cb == pytest.approx(first_cut["ff_hot"].bias["cb_ff"] * 1e-15 + capacitor)
+    factor = (cb / (cb - capacitor)) ** -latch_model.CAP_EXPONENT
+    assert found.bias["cap_factor"] == pytest.approx(factor)
+    total = math.sqrt(sum(value ** 2 for value in found.offset.values())) * 1e3
+    assert found.figures["offset_mv"] == pytest.approx(factor * total)
+    assert first_cut["ff_hot"].bias["cap_factor"] == 1.0
+
+
+@pytest.mark.parametrize("order", [(1.0, 4.0), (4.0, 1.0)])
+def test_larger_capacitor_gives_the_lower_offset_in_either_order(tables, order):
+    offsets = [latch_model.predict(with_capacitors(width), tables, ("tt",))["tt"].figures["offset_mv"]
+               for width in order]
+    assert (offsets[0] > offsets[1]) == (order[0] < order[1])
+
+
+def test_capacitor_is_credited_no_further_than_its_fit(tables):
+    # 8 um of gate on the first cut's b nodes is a ratio far over 2.5, which is all it is credited with
+    found = latch_model.predict(with_capacitors(8.0), tables, ("tt",))["tt"]
+    assert found.bias["cb_ff"] / (found.bias["cb_ff"] - found.bias["capacitor_ff"]) > latch_model.CAP_RATIO
+    assert found.bias["cap_factor"] == pytest.approx(latch_model.CAP_RATIO ** -latch_model.CAP_EXPONENT)
+
+
+def test_decide_rule_by_hand(first_cut):
+    # the delay and ln(50) time constants more for a 0.1 mV input, over the 0.95 ns high phase and the time stage 2's
+    # clock takes to follow ck
+    found = first_cut["ss_hot"]
+    small = found.bias["tau_ps"] * 1e-12 * math.log(50)
+    expected = (found.figures["delay_ps"] * 1e-12 + small) / (0.95e-9 + found.delay["stage2_clock"])
+    assert found.figures["decide_rule"] == pytest.approx(expected)
+
+
+def test_floor_plan_wiring_raises_the_delay(point, tables, first_cut):
+    wired = latch_model.predict(point, tables, ("tt",), wiring=latch_model.floorplan_wiring(point))["tt"]
+    assert wired.figures["delay_ps"] > first_cut["tt"].figures["delay_ps"]
+    assert wired.bias["cb_ff"] > first_cut["tt"].bias["cb_ff"]
+
+
 def test_calibration_scales_the_parts(point, tables):
     physical = latch_model.predict(point, tables, ("ss_hot",))["ss_hot"]
     scaled = latch_model.predict(point, tables, ("ss_hot",), calibration=latch_model.Calibration(
@@ -154,8 +207,9 @@ def test_common_mode_outside_its_range_fails():
 
 
 def test_first_cut_area_is_the_present_floor_plan(point):
-    # the first cut as the present layout script would draw it; its own layout, from an older floor plan, is 285.9 um2
-    assert latch_model.area(point) == pytest.approx(10.02 * 37.60)
+    # the first cut as the present layout script draws it (9.89 um by 26.59 um, read from its GDS on 2026-12-24); its
+    # own layout, from an older floor plan, is 285.9 um2
+    assert latch_model.area(point) == pytest.approx(9.89 * 26.59)
 
 
 # worst corner

@@ -7,7 +7,7 @@ from lynx import cli, design, latch_accept, latch_design, latch_size
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
-ONE = [{"sr": "symmetric", "tail": "switch", "stage2": "nmos"}]
+ONE = [{"sr": "nand", "tail": "switch", "stage2": "nmos"}]
 TINY = {**latch_size.SEARCH, "popsize": 2, "maxiter": 1}
 MARGINS = ROOT / "designs" / "sizer" / "latch_margins.toml"
 CALIBRATED = {"offset_mv": 1.3, "delay_ps": 1.1, "energy_fj": 1.2}
@@ -106,33 +106,88 @@ def test_binding_row_either_order(order):
 def test_judge_takes_the_margins():
     margins = {kind: {"run": "test", "delay_ps": 1.25} for kind in latch_size.MARGIN_KINDS}
     predictions = {name: latch_size.latch_model.Prediction(name, figures={"delay_ps": value, "ck2_rule": 0.5,
-                                                                          "reset_rule": 0.4})
+                                                                          "reset_rule": 0.4, "decide_rule": 0.3})
                    for name, value in (("tt", 200.0), ("ss_hot", 256.0))}
     score, worst = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
-    assert worst == {"delay_ps": ("ss_hot", 256.0), "ck2_rule": ("tt", 0.5), "reset_rule": ("tt", 0.4)}
+    assert worst == {"delay_ps": ("ss_hot", 256.0), "ck2_rule": ("tt", 0.5), "reset_rule": ("tt", 0.4),
+                     "decide_rule": ("tt", 0.3)}
     assert score == pytest.approx(256.0 * 1.25 ** 3 / 500.0)
 
 
-@pytest.mark.parametrize("name", ["ck2_rule", "reset_rule"])
+@pytest.mark.parametrize("name", list(latch_size.RULES))
 @pytest.mark.parametrize("rule", [(0.9, 1.01), (1.01, 0.9)])
 def test_rule_just_broken_at_either_corner_binds(rule, name):
     margins = {kind: {"run": "test", "delay_ps": 1.0} for kind in latch_size.MARGIN_KINDS}
-    other = ({"ck2_rule", "reset_rule"} - {name}).pop()
+    others = {other: 0.5 for other in latch_size.RULES if other != name}
     predictions = {corner: latch_size.latch_model.Prediction(corner, figures={"delay_ps": 250.0, name: value,
-                                                                              other: 0.5})
+                                                                              **others})
                    for corner, value in zip(("ff_hot", "ss_cold"), rule)}
     score, worst = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
-    # the share of 1.01, and ten times the 0.01 by which the rule is broken
-    assert score == pytest.approx(1.01 + 0.1)
+    # the share of 1.01, and the rule's weight on the 0.01 by which it is broken
+    assert score == pytest.approx(1.01 + 0.01 * latch_size.RULE_WEIGHT)
     assert latch_size.binding(worst, {"delay_ps": 500.0}, margins) == name
 
 
 def test_rule_just_kept_costs_nothing_more():
     margins = {kind: {"run": "test", "delay_ps": 1.0} for kind in latch_size.MARGIN_KINDS}
     predictions = {"ff_hot": latch_size.latch_model.Prediction("ff_hot", figures={
-        "delay_ps": 250.0, "ck2_rule": 1.0, "reset_rule": 0.99})}
+        "delay_ps": 250.0, "ck2_rule": 1.0, "reset_rule": 0.99, "decide_rule": 0.98})}
     score, _ = latch_size.judge(predictions, {"delay_ps": 500.0}, margins)
     assert score == pytest.approx(1.0)
+
+
+def judged(figures: dict, limits: dict, pending: set) -> float:
+    margins = {kind: {"run": "test", **{figure: 1.0 for figure in limits}} for kind in latch_size.MARGIN_KINDS}
+    rules = {rule: 0.5 for rule in latch_size.RULES}
+    predictions = {"ff_hot": latch_size.latch_model.Prediction("ff_hot", figures={**figures, **rules})}
+    return latch_size.judge(predictions, limits, margins, pending)[0]
+
+
+@pytest.mark.parametrize("pending, extra", [(set(), latch_size.HELD_WEIGHT * 0.01), ({"offset_mv"}, 0.0)])
+def test_met_row_just_past_its_limit_costs_its_weight(pending, extra):
+    score = judged({"offset_mv": 5.05, "delay_ps": 400.0}, {"offset_mv": 5.0, "delay_ps": 500.0}, pending)
+    assert score == pytest.approx(1.01 + extra)
+
+
+def test_met_row_just_inside_its_limit_costs_nothing():
+    assert judged({"offset_mv": 4.95, "delay_ps": 600.0}, {"offset_mv": 5.0, "delay_ps": 500.0},
+                  {"delay_ps"}) == pytest.approx(1.2)
+
+
+def test_area_just_past_its_limit_outweighs_every_other_row():
+    limits = {"offset_mv": 5.0, "area_um2": 300.0}
+    over_area = judged({"offset_mv": 4.0, "area_um2": 300.3}, limits, set())
+    over_offset = judged({"offset_mv": 5.5, "area_um2": 290.0}, limits, set())
+    assert over_area == pytest.approx(1.001 + latch_size.EXACT["area_um2"] * 0.001)
+    assert over_offset < over_area
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pending_rows_of_the_cell_only(tmp_path, order):
+    rows = ["sense_latch:spec:delay    reason one", "preamp:spec:*    reason two", "ci:time    reason three"]
+    rows = rows if order == 0 else rows[::-1]
+    path = tmp_path / "pending"
+    path.write_text("# header\n\n" + "\n".join(rows) + "\n")
+    assert latch_size.read_pending(path) == {"delay"}
+    assert latch_size.pending_figures({"delay"}) == {"delay_ps"}
+    assert latch_size.pending_figures({"*"}) == set(latch_size.latch_model.ROWS.values())
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sense_latch:spec:delay\n", "not 'sense_latch:spec:delay'"),
+    ("no key here\n", "not 'no key here'"),
+    ("sense_latch::delay reason\n", "a row is a key"),
+])
+def test_garbled_pending_row_fails(tmp_path, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(latch_size.SizeError, match=message):
+        latch_size.read_pending(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(latch_size.SizeError, match="pending"):
+        latch_size.read_pending(tmp_path / "pending")
 
 
 def test_sizes_follow_the_variables():
@@ -148,7 +203,7 @@ def test_sizes_follow_the_variables():
     assert sizes["ckb_n"] == latch_design.Size(0.5, 0.13, 1)
     assert sizes["ck1b_n"] == latch_design.Size(0.6, 0.13, 1)
     assert sizes["ck2_p"] == latch_design.Size(0.6, 0.13, 1)
-    assert sizes["s3_keep_n"] == latch_design.Size(0.6, 1.0, 1)
+    assert sizes["s3_n_fb"] == latch_design.Size(2.0, 0.13, 1)
     assert latch_size.common_mode_at(x, structure) == 0.88
     built = latch_size.build(x, structure, seed, "test", "test")
     assert design.common_mode(built) == 0.88
@@ -195,7 +250,7 @@ def test_search_repeats(at_root):
 
 
 def test_search_in_processes_gives_the_same_points(at_root):
-    two = [*ONE, {"sr": "nand", "tail": "switch", "stage2": "nmos"}]
+    two = [*ONE, {**ONE[0], "cap": "mos"}]
     alone = latch_size.run(TABLES, choices=two, settings=TINY, refine=TINY, accept=accept_all)
     side_by_side = latch_size.run(TABLES, choices=two, settings=TINY, refine=TINY, accept=accept_all, cores=2)
     for one, other in zip(alone.searched, side_by_side.searched):
@@ -219,7 +274,7 @@ def test_point_refused_by_its_runs_gives_way_to_the_next(tmp_path, scores, first
 
 
 def test_every_point_refused_fails(at_root):
-    with pytest.raises(latch_size.SizeError, match="failed its acceptance runs: symmetric/switch/nmos: q stuck"):
+    with pytest.raises(latch_size.SizeError, match="failed its acceptance runs: nand/switch/nmos/none: q stuck"):
         latch_size.run(TABLES, choices=ONE, settings=TINY, refine=TINY, accept=lambda point, folder: Accepted(False))
 
 

@@ -42,7 +42,7 @@ def stale_layout(project):
         ('name = "s1_in_p_a"\nkind = "nmos"', 'name = "s1_in_p_a"\nkind = "nmos"\nsize = 2', "s1_in_p_a has unknown keys"),
         ("l = 0.13\n", "l = 0.12\n", "l = 0.12 um is under 0.13 um"),
         ("l = 0.13\n", "l = 0.132\n", "l 0.132 um is off the kit's 5 nm grid"),
-        ('name = "s3_xpb_n"', 'name = "s3_xpb_x"', "draws the symmetric SR latch, not"),
+        ('name = "s3_q_n_fb"', 'name = "s3_xpb_n"', "the layout draws only the structure"),
     ],
 )
 def test_refused_design_point_draws_nothing(project, old, new, message):

@@ -57,10 +57,6 @@ def test_decision_count_is_fixed(counts, ok):
 
 # replica against the hand figure 2 x 4 kT gamma / gm, with gamma of 2/3 for a long channel
 
-@pytest.mark.xfail(reason="listed miss: for the design point of attempt 5 the density is 1.28 times the hand "
-                   "figure, inside its bounds, but the replica's current (774 uA) is 2.5 % under twice the "
-                   "current of lynx predict's operating-point deck (794 uA), against 2 %; with the split tail of "
-                   "attempt 4 the hand density came out at 0.80 of the replica's")
 def test_replica_density_near_hand_figure(at_root, tmp_path):
     current, density, _ = noise_bench.density(HEADER, tmp_path)
     devices = predict.read_point(noise_bench.DESIGN)
@@ -140,9 +136,40 @@ def test_levels_move_in_when_the_prediction_is_far_too_high(at_root, cases, tmp_
     distance = noise.LEVEL_Z * 4.0 / 2 ** moves
     # The bench prints each level as the solved node reads at one time point, which has come out up to
     # 21 uV from the value set, inside ngspice's tolerances near 0.9 V. Halving the distance moves a
-    # level by 0.55 mV at least.
-    assert [level.level_mv for level in levels] == pytest.approx([0.3 - distance, 0.3 + distance], abs=0.05)
+    # level by 0.55 mV at least, and each move centres the levels on the trip point the run before showed,
+    # which lies within a fifth of the ideal comparator's 1 mV sigma of its 0.3 mV.
+    low, high = (level.level_mv for level in levels)
+    assert high - low == pytest.approx(2 * distance, abs=0.05)
+    assert (low + high) / 2 == pytest.approx(0.3, abs=0.2)
     assert (tmp_path / "runs" / "decisions_0").is_dir()
+
+
+# the trip point a run shows, for the next move
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_centred_between_a_level_with_ones_and_zeros_and_one_of_ones_in_either_order(order):
+    # attempt 6's point at ff_hot: 16 ones of 103 at -0.48 mV and 103 at 0.30 mV; the probits -1.014 and 2.587
+    # (102.5 of 103) cross zero 0.282 of the way up
+    levels = [noise.Level(-0.48, 16, 103), noise.Level(0.30, 103, 103)]
+    levels = levels if order == 0 else levels[::-1]
+    assert noise_bench.centred(tuple(levels)) == pytest.approx(-0.48 + 1.0141 / (1.0141 + 2.5864) * 0.78, abs=2e-3)
+
+
+def test_centred_between_two_levels_with_ones_and_zeros():
+    levels = (noise.Level(-0.2, 20, 100), noise.Level(0.2, 80, 100))
+    assert noise_bench.centred(levels) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ones, trip", [(103, -1.5), (0, 1.5)])
+def test_centred_beyond_two_levels_of_one_kind(ones, trip):
+    # all ones at both levels put the trip one spacing below the lower one, all zeros one above the higher one
+    levels = (noise.Level(0.5, ones, 103), noise.Level(-0.5, ones, 103))
+    assert noise_bench.centred(levels) == pytest.approx(trip)
+
+
+def test_centred_midway_between_a_level_of_zeros_and_one_of_ones():
+    levels = (noise.Level(-4.1, 0, 103), noise.Level(4.7, 103, 103))
+    assert noise_bench.centred(levels) == pytest.approx(0.3)
 
 
 def test_level_still_saturated_after_the_last_move_fails(at_root, cases, tmp_path):

@@ -110,3 +110,11 @@ def test_latch_without_stage1_fails(cases, tmp_path):
     latch = cases / "offset_benches" / "latch_without_stage1.spice"
     with pytest.raises(ngspice.SimulationError, match="s1_xp"):
         simulate("offset_mc", 3.3, latch, tmp_path)
+
+
+def test_ramp_takes_the_rising_trip_of_a_latch_with_hysteresis(cases, tmp_path):
+    """The fine ramp enters its range after a decision of 0, as the coarse ramp does, so it finds the trip
+    point of a rising input even where a fresh start would decide 1 below it."""
+    measures = simulate("offset_ramp", 0.5, cases / "offset_benches" / "sticky_latch.spice", tmp_path).measures
+    assert measures["coarse_mv"] == pytest.approx(2.5, abs=0.5)
+    assert measures["offset_mv"] == pytest.approx(2.5, abs=0.05 + 1e-9)
