@@ -177,6 +177,55 @@ reviewer ran small ngspice decks of its own, one core, and reasoned the rest.
        The page was wrong, not the design point.
      - LVS of the laid-out point, which compares every device's width and finger count.
 
+Review of attempt 6, the front and the CI budget
+------------------------------------------------
+
+The plan's review of the dense floor plan, the front and the rebuilt CI budget lists R24 to R28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The two-core run of attempt 5's point used 139 CPU minutes in 76 minutes, 91 % of two
+       cores, so a budget of 120 CPU minutes overruns 60 minutes, and a ``ci:time`` row closed
+       with the latch alone would fail once the preamp and the slice come.
+     - high
+     - The budget is 109 CPU minutes, 66 of them the latch's.
+     - ``ci:time`` in ``signoff/pending``, with the measured time (section below).
+   * - R25
+     - The noise bench took 37 CPU minutes against a line of 20, and a 40 ps step reads sigma
+       19 % low.
+     - medium
+     - The noise line is 27 CPU minutes with the 10 ps step.
+     - ``ci:time``; not yet met.
+   * - R26
+     - A dense floor plan takes away the wiring on the integrating nodes that held attempt 5's
+       random offset at 4.71 mV (5.68 mV with none of it, ``ff_hot``).
+     - high
+     - The offset was rerun on attempt 5's extracted netlist with its wiring scaled to the dense
+       estimate (4.97 mV), and the sizer chooses a mirrored nmos capacitor on each ``b`` node,
+       counted in area and energy.
+     - The Sizing document, sections Capacitors and Attempts, and the ``random_offset`` row of
+       attempt 6's sign-off.
+   * - R27
+     - A clock inverter in a stage 1 row would couple unmatched charge into the integrating
+       nodes, where 0.027 fF is all the systematic offset row leaves.
+     - medium
+     - The clock buffer shares the top band with the SR latch, behind stage 2 and a tap strip,
+       and ``ck1`` comes down the axis.
+     - The ``systematic_offset`` row of attempt 6's sign-off and ``make captable``.
+   * - R28
+     - A front drawn at ``ss_hot`` sits up to 50 ps under the row where ``ss_cold`` is slower.
+     - medium
+     - The front takes the worst of the seven corners.
+     - The front issue, not yet built (``sizing:latch``).
+
 CI time budget
 --------------
 

@@ -10,14 +10,14 @@ Stage 3 is an SR latch that keeps the decision while both StrongARM stages prech
 the low half of the clock.
 
 The design point in ``designs/sense_latch.toml`` is written by ``lynx size latch``, which also
-chooses among eight structures. The point taken through sign-off now has one stage 1 tail on
-``ck1``, an nmos stage 2 on ``ck2``, and a symmetric SR latch: an inverter on each stage 2
-output, a pull device on each output and a weak keeper driven from the other output. The block
-buffers its own clock, ``ck`` to ``ck_b``, ``ck1``, ``ck1_b`` and ``ck2``, so that stage 2
-fires only after stage 1 has built up its output. This is the fix of "Samplers, Testing, sim9"
-for a stage 2 that could otherwise decide before stage 1. The first cut, a NAND SR latch after
-one tail on ``ck1`` and stage 2 on ``ck2``, is kept in ``designs/first_cut.toml`` as the
-reference of the studies.
+chooses among the structures that the layout draws. The point taken through sign-off (attempt 6)
+has one stage 1 tail on ``ck1``, an nmos stage 2 on ``ck2``, the NAND SR latch of the first cut,
+and an nmos capacitor on each integrating node (``s1_cap_bp``, ``s1_cap_bn``, gates on ``s1_bp`` and
+``s1_bn``, everything else on ``vss``). The block buffers its own clock, ``ck`` to ``ck_b``,
+``ck1``, ``ck1_b`` and ``ck2``, so that stage 2 fires only after stage 1 has built up its output.
+This is the fix of "Samplers, Testing, sim9" for a stage 2 that could otherwise decide before
+stage 1. The first cut, with the same structure but no capacitors, is kept in
+``designs/first_cut.toml`` as the reference of the studies.
 
 Ports
 -----
@@ -126,11 +126,12 @@ Design point
 
 ``make design-point`` runs ``lynx size latch`` and writes its point to ``designs/sense_latch.toml``
 with the schematic and benches. In CI the sizer runs again from the tables of the same run, and
-sign-off holds the committed point equal to what it writes. The point of 2026-12-24 (attempt 5 in
-the Sizing document, ``make design-point`` of 00:08 on 6 cores) comes from the same models as
-attempt 4's but for the area model. It scored best of the eight structures (1.76) and was refused
-nothing. Its two ``delay`` runs on the schematic gave 432.5 ps at ``ff_hot`` and 655.3 ps at
-``ss_hot``, 1.12 and 1.07 times the prediction, within the model margin of 1.20.
+sign-off holds the committed point equal to what it writes. The point of 2026-12-24 is attempt 6
+in the Sizing document: the dense floor plan as the area model, the floor plan's wiring in every
+prediction, the ``b`` node capacitors, and the rows that were met held as constraints. Of the two
+structures the layout draws, the one with capacitors scored 31.7 and the one without 114.6, and
+nothing was refused. Its two ``delay`` runs on the schematic gave 657.2 ps at ``ff_hot`` and
+974.7 ps at ``ss_hot``, 0.84 and 0.78 times the prediction with the floor plan's wiring.
 
 .. list-table::
    :header-rows: 1
@@ -142,98 +143,76 @@ nothing. Its two ``delay`` runs on the schematic gave 432.5 ps at ``ff_hot`` and
      - Fingers
      - Count
    * - Input pair units ``s1_in_{p,n}_{a,b}``
-     - 8.92
-     - 0.425
-     - 4
+     - 5.65
+     - 0.465
+     - 2
      - 4
    * - Input pair dummies
-     - 2.23
-     - 0.425
+     - 2.825
+     - 0.465
      - 1
      - 4
+   * - Capacitors on ``s1_bp`` and ``s1_bn``
+     - 3.16
+     - 0.5
+     - 2
+     - 2
    * - Stage 1 tail on ``ck1``
-     - 2.72
-     - 0.15
+     - 2.84
+     - 0.195
      - 2
      - 1
    * - Stage 1 latch nmos / pmos
-     - 3.6 / 2.27
-     - 0.215 / 0.22
-     - 2
+     - 4.875 / 0.94
+     - 0.2 / 0.36
+     - 3 / 1
      - 2 / 2
    * - Stage 1 precharge
-     - 0.955
+     - 0.89
      - 0.13
      - 1
      - 4
    * - Stage 2 tail and input pair
-     - 1.55
+     - 2.2
      - 0.13
      - 2
      - 3
    * - Stage 2 latch nmos and pmos
-     - 0.78
+     - 1.1
      - 0.13
      - 2
      - 4
    * - Stage 2 precharge
-     - 0.39
+     - 0.55
      - 0.13
      - 1
      - 4
-   * - SR latch inverters, nmos / pmos
-     - 0.49 / 0.985
+   * - SR latch nmos (set and feedback) / pmos
+     - 0.625 / 1.255
      - 0.13
      - 1
-     - 4
-   * - SR latch pull devices, nmos / pmos
-     - 0.985 / 1.965
-     - 0.13
-     - 1
-     - 4
-   * - SR latch keepers
-     - 0.3
-     - 1.0
-     - 1
-     - 4
+     - 4 / 4
    * - Clock inverters ``ckb``, ``ck1``, ``ck1b``, ``ck2`` (nmos / pmos)
-     - 0.55 / 1.105, 1.1 / 2.21, 0.3 / 1.105, 0.55 / 0.3
+     - 0.52 / 1.04, 1.04 / 2.08, 0.3 / 1.04, 0.52 / 0.3
      - 0.13
      - 1, 2, 1, 1
      - 8
 
-Three limits of the layout were taught to the sizer before this search, because the earlier
-candidate could not be drawn as it stood. An input unit takes an even number of fingers, so
-that it starts and ends on a source. Every finger width and length lies on the kit's 5 nm
-grid. No finger is narrower than a contacted diffusion (0.3 um), because the kit's PCell draws a
-narrower one as a dog bone whose source and drain the kit's own LVS leaves unconnected (a single
-0.155 um device drawn alone extracts with both diffusions floating). The keepers are therefore
-0.3 um by 1.0 um, with the W/L of the 0.15 um by 0.5 um keepers of the structure study. Each
-change moved the search to another structure, from the earlier candidate's pmos stage 2 with one
-tail to a split tail, first with a pmos and then with an nmos stage 2. Attempt 5 then replaced
-the area model by the layout script's floor plan, and the search came back to one tail with an
-nmos stage 2 (the Sizing document, sections Area and Attempts).
-
-The schematic runs of every bench and the stage order runs (``make candidate-runs ATTEMPT=5``
-of 2026-12-24, 01:41 to 01:50 on 6 cores, ``reports/sense_latch_candidate.md``) held the models
-on the schematic at 0.94 to 1.05 for the offset sigma (3.98 mV to 5.90 mV), 0.85 to 1.00 for the
-delay (416 ps to 655 ps), 0.89 to 1.10 for the energy (280 fJ to 356 fJ) and 0.86 to 1.08 for the
-noise, predicted over simulated. Extraction then lowered the offset sigma by 0.75 to 0.80 and
-raised the delay by 1.29 to 1.36 and the energy by 1.15 to 1.23 (the signed-off figures below over
-these). With only stage 2's mismatch on and the input 0.1 mV from balance, stage 2 ended opposite
-to stage 1 in 15 of 40 samples above and 9 of 40 below at ``ff_hot``, and in none at
-``ss_cold``, against 5 and 7 for attempt 3's candidate and 2 and 0 for the first cut. At
-``ff_hot`` this point's ``ck2`` therefore fires before stage 1 has built up 0.1 mV into a
-difference that outweighs stage 2's own mismatch, which the ``ck2`` rule, taken at 5 mV, does not
-see. No noise-bench cycle was late at any corner, on the schematic or after extraction.
+The common mode is 0.8862 V. The search put every spare square micron into the offset, which is
+held, and let the delay and energy, which are pending, go. Its models give 3.3 mV to 4.2 mV of
+offset sigma, 713 ps to 1254 ps of delay and 487 fJ to 499 fJ, with the reset rule at 1.0005 at
+``ss_hot``, just broken, and every other rule kept. The offset with its margins (6.4 mV against
+5 mV) is the row the search could not meet, so the design point records it as missed.
 
 Preamp interface
 ----------------
 
-The preamp must hold the latch inputs at the design point's common mode of 0.877 V and drive
-the load below. The figures are from ``make input-load-extracted`` on the extracted netlist of the
-design point's layout (``reports/input_load_extracted.md``, ``signoff extract`` of 2026-12-24
-01:10, run at 01:11): the capacitance that a 2 mV step of one input sees within 150 ps late in
+The preamp must hold the latch inputs at the design point's common mode of 0.8862 V and drive
+the load below. The figures are of attempt 5's layout, because ``make input-load-extracted`` did
+not run on attempt 6's (2026-12-24 23:20): its stage 1 had not split by the bench's held step at
+``tt_hot``, 0.7 ns after the clock, and the bench stops there. They come from that target on the
+extracted netlist of attempt 5's layout (``reports/input_load_extracted.md``, ``signoff extract``
+of 2026-12-24 01:10, run at 01:11): the capacitance that a 2 mV step of one input sees within 150 ps late in
 the reset phase and after the decision, and the larger of the two inputs' charges from the
 clock's rising edge to its falling edge at 5 mV of overdrive. The charge returns during reset.
 
@@ -285,9 +264,10 @@ reset and 67 fF to 74 fF once decided (``make input-load-extracted`` of 2026-12-
 the first cut's 12.1 fF to 12.6 fF and 38 fF to 42 fF.
 
 Every bench of this document drives the inputs from ideal sources, so both offset rows are shown
-only for a source of low differential impedance. In the layout ``ck2`` and ``s1_tail`` couple
-unequally into ``inp`` and ``inn`` (the ``inp``/``inn`` pair of ``make captable``), and each
-clock edge therefore kicks a differential charge into the driver while stage 1 integrates. An ideal source
+only for a source of low differential impedance. In the layout ``s1_tail``, which falls as
+``ck1`` rises, couples unequally into ``inp`` and ``inn`` (the ``inp``/``inn`` pair of ``make
+captable``), and each clock edge therefore kicks a differential charge into the driver while
+stage 1 integrates. An ideal source
 absorbs that charge. A source resistance turns it into systematic offset and can raise the
 random offset as well. No bench of ours drives the inputs through a resistance, and the size of
 that offset is not measured here. The driver must hold the two inputs together at the clock
@@ -298,27 +278,25 @@ the common-mode dip that the kickback causes (design review R20).
 Layout
 ------
 
-``layout/sense_latch.py`` places the kit's PCells from the same design point and writes
-``build/gds/sense_latch.gds`` (``make gds``). The block is mirrored about the vertical axis
-through the input pair. Every device of the p half has its twin on the n half, and every
-wire on one side has its mirror on the other. The input pair is a cross-quad of
-source-drain-source units, ``s1_in_p_a`` and ``s1_in_n_a`` over ``s1_in_n_b`` and
-``s1_in_p_b``, with dummies at both row ends. The rows, from the bottom, are a well tie, the
-clock buffer's pmos and nmos, a substrate tie, the stage 1 tail (with the late tail beside it
-when the tail is split),
-the two rows of the cross-quad, the stage 1 latch nmos, the stage 1 pmos, a well tie, the
-stage 2 rows, a substrate tie, the SR latch's nmos and pmos, and a well tie. The stage 2 row that
-holds the tail, the input pair and the latch devices of the same kind sits next to the rail its
-tail draws from, so an nmos stage 2 puts its pmos row under its nmos row and a pmos stage 2 the
-other way round. Metal2 runs across and Metal3 up. The clock buffer under the tail keeps
-``ck1`` short. The stage 2 clock rises on two mirrored columns between the ``s1_bp``
-and input columns and joins the axis under the stage 2 well tie.
+``layout/sense_latch.py`` draws the kit's PCells where the floor plan of ``lynx/latch_floorplan.py``
+puts them for the design point's sizes, and writes ``build/gds/sense_latch.gds`` (``make gds``).
+The block is mirrored about the vertical axis through the input pair. Every device of the p half
+has its twin on the n half, and every wire on one side has its mirror on the other. The input
+pair is a cross-quad of source-drain-source units, ``s1_in_p_a`` and ``s1_in_n_a`` over
+``s1_in_n_b`` and ``s1_in_p_b``, with dummies at both row ends. The rows, from the bottom, are a
+substrate tie, the stage 1 tail, the two rows of the cross-quad, the stage 1 latch nmos with the
+capacitors beyond them, the stage 1 pmos, a well tie, the stage 2 pmos and nmos rows, a substrate
+tie, one nmos and one pmos row that hold the clock buffer about the axis with a NAND half of the
+SR latch on each side, and a well tie. Metal2 runs across and Metal3 up. Each capacitor's gate
+bar meets the source bar of the latch nmos beside it, which is its ``b`` node, and its strips go
+to ``vss`` on a Metal1 bar out to the supply column. ``ck1`` comes down the axis from the top
+band to the precharge gates and the tail, and ``ck2`` goes down two mirrored columns to the
+stage 2 reset gates. The clock buffer sits behind stage 2 and a tap strip, away from the
+integrating nodes (design review R27).
 
-The sized point's layout is 12.99 um by 38.63 um, 502 um2, against 286 um2 for the first cut
-and a limit of 300 um2, so the area row misses by 67 %. The stage 1 pmos row is the widest,
-12.37 um of active area with the latch pmos lined up on the input pair's drains and the two
-precharge devices outside it, and the cross-quad is 10.75 um wide. Attempt 4's point, with a split
-tail, took 13.32 um by 39.94 um, 532 um2.
+The layout is 10.25 um by 29.255 um, 299.86 um2, against a limit of 300 um2. Attempt 5's layout
+was 12.99 um by 38.63 um (501.7 um2), with the clock buffer and the SR latch in bands of their
+own and five tap strips.
 
 Where a p net and its n twin must cross the axis, they cannot be mirror images of each
 other, so the layout keeps their surroundings alike instead.
@@ -328,8 +306,8 @@ other, so the layout keeps their surroundings alike instead.
 - Both drain nets of the cross-quad cross the axis on Metal2 in the lower row, and the upper
   row carries twin stubs that give each net the same load. ``s1_bn`` takes the upper of the
   two tracks in both rows.
-- The inputs cross over the stage 1 tail, away from the drain tracks, and rise to the
-  lower gates on Metal3.
+- The inputs cross under the stage 1 tail, over the substrate rail and away from the drain
+  tracks, and rise to the lower gates on Metal3.
 - In the stage 2 channel, ``s1_xp`` and ``s1_xn`` take the middle track between the
   ``s2_xp`` and ``s2_xn`` crossings.
 
@@ -365,62 +343,48 @@ written by ``make trust`` from the sign-off run that it names.
 
 .. include:: sense_latch_trust.rst
 
-The offset and energy models held within the sizer's margins at every corner after extraction,
-the offset with room to spare: its ratios are 0.71 to 0.84 against a margin of 1.52, and the
-energy's 1.12 to 1.29 against 1.39. The noise model is out at ``ss_cold`` only (1.27 against
-1.19), where the row is met with 0.77 mV to spare. The delay model is this point's listed miss,
-1.33 to 1.52 times low and beyond its margin of 1.43 at five corners. Its two acceptance runs on
-the schematic (432.5 ps at ``ff_hot`` and 655.3 ps at ``ss_hot``) lay 1.12 and 1.07 times above the
-prediction, so extraction added a factor of 1.35 and 1.33, against the 1.19 that the margins
-file takes from the first cut (1.27 and 1.31 for attempt 4's point).
+With the floor plan's wiring in every prediction, every model but the noise held within the
+sizer's margins at every corner after extraction. The offset is 0.83 to 0.90 of its prediction
+against a margin of 1.52, so the offset with margins that the design point records as missed
+(6.4 mV) was met with room: 2.72 mV to 3.47 mV (``tt_hot``). The delay is 0.86 to 1.01 of its
+prediction against 1.43, where attempt 5's was 1.33 to 1.52 times low without the wiring. Its
+two acceptance runs on the schematic (657.2 ps at ``ff_hot`` and 974.7 ps at ``ss_hot``) lay
+0.84 and 0.78 times the prediction, and extraction added 1.13 and 1.22. The energy is 0.67 to
+0.77 of its prediction, so the energy model with the wiring estimate is 1.3 to 1.5 times high
+for this point, and it pushed the search towards less energy than it had to. The noise model is
+out at ``ss_cold`` and ``ss_hot`` (1.29 and 1.21 against 1.19), where the row is met with 0.67 mV
+to spare. Each noise figure is the fit of one ``trnoise`` run, with a standard error of about
+11 %.
 
-The search predicts with no wiring. With the wiring of this point's extracted netlist added
-(``lynx size latch --predict designs/sense_latch.toml --netlist
-build/extracted/sense_latch.spice`` on the extraction of the run above, 2026-12-24 01:16) the
-delay model gives 628 ps at ``tt``, 838 ps at ``ss_hot`` and 519 ps at ``ff_hot``, 0.96 to 1.13 of
-the signed-off figures, so most of the miss is wiring that the search does not count: 9.8 fF on
-``ck2``, which a 0.3 um pmos drives, and 7.9 fF on ``ck1``, on a block 38.6 um tall. In that
-prediction ``ck2`` rises 473 ps after the clock at ``tt``, against 271 ps in the first-order
-equations below, and stage 1 has decided 496 ps after the clock. The same wiring puts the energy model 1.09
-to 1.27 times above the signed-off energy. A wiring estimate in the search, from the floor plan,
-is the next correction of the delay model. The search was not run again with it, and the margins
-file still holds 1.19.
+The area model gives the drawn box: 299.8637 um2 predicted against 299.86 um2 drawn, printed
+to six figures as a ratio of 1.000000 just outside the margin of 1.0. The systematic offset,
+which the models do not predict, is -0.65 mV to +0.15 mV on the rising ramp, and it depends on
+the decision before it (section Decisions that follow the last one).
 
-The area model gives the drawn box. The design point records 501.7387 um2, to four decimals,
-against 501.73875 um2 drawn, so the ratio lies 1e-7 above the margin of 1.0 and the table prints
-it as outside. The first cut's 376.8 um2 beside it is the present script's floor plan for its
-sizes, against the 285.9 um2 of its own older layout. The models predict every row but the
-systematic offset, which stayed at 0.05 mV to 0.15 mV after extraction.
+In the same run the layout was clean in DRC and matched the schematic in LVS, and the three
+planted faults failed their rows on it: the opened tail net in LVS, the 10 um Metal1 stub on
+``s1_bn`` with a systematic offset of 2.55 mV to 3.55 mV, and the 10 % wider input unit with
+5.45 mV to 7.35 mV, against 1 mV. ``make captable`` on the netlist of the same extraction gives
+an ``s1_bp`` less ``s1_bn`` wiring capacitance of +0.020 fF, under the layout target of 0.05 fF,
+and +0.105 mV from the first-order equation at ``ff_hot``, its worst corner. ``inp`` carries
+0.081 fF less than ``inn``, of which ``s1_tail`` couples 0.074 fF more into ``inp``. The largest
+p/n differences are on the outputs (``q`` 0.424 fF more than ``qb``) and on the stage 2 outputs
+(``s2_xp`` 0.324 fF more than ``s2_xn``), where the outputs cross the axis.
 
-In the same run the layout was clean in DRC and matched the schematic in LVS (48 devices and
-7 ports), and the three planted faults failed their rows on it: the opened tail net in LVS,
-the 10 um Metal1 stub on ``s1_bn`` with a systematic offset of 4.15 mV to 6.15 mV, and the 10 %
-wider input unit with 2.35 mV to 3.25 mV, against 1 mV. ``make captable`` on the netlist of the
-same extraction gives an ``s1_bp`` less ``s1_bn`` wiring capacitance of +0.022 fF, under the
-layout target of 0.05 fF, and +0.28 mV from the first-order equation at ``ff_hot``, its worst
-corner. The largest p/n difference of the table is on the stage 2 outputs: ``s2_xn`` carries
-0.72 fF more than ``s2_xp``, most of it 0.4 fF of coupling to each stage 1 output against
-0.04 fF on ``s2_xp``, where the stage 2 output wires cross the axis. Stage 1's gain divides it
-down at the input, and the systematic offset stayed at 0.15 mV or less, but the next layout
-should bring the two crossings into line.
-
-Over 200 mismatch samples (``make mc SAMPLES=200`` of 2026-12-24, 01:13 to 01:39 on 6 cores, on
-the same layout, ``reports/offset_mc.md``) the offset sigma is 3.11 mV (``ss_cold``) to 4.74 mV
-(``ff_hot``), against 2.98 mV to 4.71 mV from the 40 samples of sign-off, and the mean offset of
-the samples is +0.32 mV to +0.35 mV at every corner (attempt 4's point: 5.17 mV to 7.08 mV, means
-+1.0 mV to +1.2 mV). The row is met at every corner, but the standard error of a 200-sample sigma
-is 5 %, so at ``ff_hot`` the true sigma may lie up to 5.21 mV (two standard errors) and the
-margin there is not yet shown.
+``make mc SAMPLES=200`` was run on the same layout in the scratch build of 2026-12-24 (sign-off
+of 22:49 to 23:28, whose extraction is the one above). The sigma over 200 samples was 3.27 mV
+(``tt``), 3.05 mV (``tt_cold``), 3.68 mV (``tt_hot``), 3.43 mV (``ss_hot``), 3.23 mV (``ff_cold``)
+and 3.86 mV (``ff_hot``). At ``ss_cold`` sample 187 ended without a figure, its operating point
+failing with "timestep too small", so signoff gave the row no value, ``lynx offsets mc`` refused
+the run, and ``reports/offset_mc.md`` is still the report of attempt 5's layout. That sample is
+not explained yet.
 
 ``make reports`` was run for the design point on the same sign-off run. The energy hand check
-(``reports/energy_check.md``) gives 284.1 fJ against 369.8 fJ at ``tt``, a ratio of 1.30, inside
-the check's bounds of 0.7 to 1.4 (attempt 4's point: 384.9 fJ against 436.8 fJ, 1.14). The hand
-sum counts C VDD squared on each switching node and no crowbar current, which the sizer's energy
-model with the extracted wiring puts at 72 fJ at ``tt`` (the prediction above), about the
-difference. The first-order equations of ``reports/sense_latch_predictions.md`` take one tail on
-``ck1`` and stage 2 on ``ck2``, as this point has, but still the first cut's NAND SR latch. Their
-delay is 1.24 to 1.39 times below the signed-off one (519 ps against 679 ps at ``tt``), so for
-the sized point they are a comparison of those equations only.
+(``reports/energy_check.md``) gives 338.4 fJ against 347.6 fJ at ``tt``, a ratio of 1.03, inside
+the check's bounds of 0.7 to 1.4. The first-order equations of
+``reports/sense_latch_predictions.md`` take this point's structure, and their delay is 1.49 to
+1.69 times below the signed-off one (568.8 ps against 915 ps at ``tt``), so for the sized point
+they are a comparison of those equations only.
 
 Results
 -------
@@ -644,11 +608,11 @@ The ``systematic_offset`` row (1 mV) is met at every corner with a margin of 0.8
 ``random_offset`` row (5 mV) is missed at every corner, by up to 4.6 mV at ``ff_hot``. The
 input pair alone would give about 3.2 mV, so most of the spread comes from the stage 1
 latch pairs, whose mismatch the low integration gain of the first cut (0.93 to 2.41 in
-run P) hardly divides down. The sizer's design point of attempt 5 meets the row after
+run P) hardly divides down. The sizer's points of attempts 5 and 6 meet the row after
 extraction, and the row has left ``signoff/pending`` (Trust table).
 
 Run L is ``make mc SAMPLES=200`` of 2026-12-22, ended 19:40, with 200 samples at every
-corner (its ``reports/offset_mc.md`` has since been written again for the design point). Its sigma runs from 6.42 mV at ``ss_cold`` to 9.42 mV at
+corner (its ``reports/offset_mc.md`` has since been written again for attempt 5's point). Its sigma runs from 6.42 mV at ``ss_cold`` to 9.42 mV at
 ``ff_hot``, within 3 % of run M at every corner, and every mean lies within 0.16 mV of zero.
 16 of its 1400 runs ended on an undecided step.
 
@@ -722,6 +686,79 @@ supply and its well, and keeps the two n-wells and the substrate as nets of thei
 layout script therefore writes ``build/gds/sense_latch.wells.toml`` beside the GDS with
 each well, its ties and its devices, and ``make klayout-lvs`` moves the bulk of each device
 in a copy of the schematic onto its well's net and adds the ties before it runs the deck.
+
+Decisions that follow the last one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``offset_ramp`` reaches the trip point from below, after decisions of 0, as the slow ramp of the
+customer requirements does. Its fine ramp starts after two cycles at -25 mV, so that it enters
+its range after a decision of 0 as the coarse ramp does. ``tests/test_offset_benches.py`` runs it
+on an ideal latch with +/-2 mV of hysteresis about 0.5 mV, which powers up holding neither
+decision and so decides 1 at the fine ramp's first step. The bench finds the rising trip point
+of 2.5 mV. The bench before, whose fine ramp started from the operating point, ended there
+without a figure.
+
+It ended so on attempt 6's schematic at ``ff_hot`` in ``make ramp-schematic`` of 2026-12-24:
+the coarse ramp crossed at +3.5 mV, and from the operating point the latch decided 1 at +2.5 mV.
+The trip point of this point depends on the decision before it. A one-off script kept outside
+the project set six cycles at -25 mV or +25 mV and then found the trip point of the seventh to
+0.03 mV by bisection (2026-12-25), on the schematic and on the extracted netlist of attempt 6's
+layout (``signoff extract``, the layout that CI signs off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Schematic, after 0 / after 1 (mV)
+     - Extracted, after 0 / after 1 (mV)
+   * - ``tt``
+     - +0.05 / -0.05
+     - -0.58 / -0.67
+   * - ``tt_cold``
+     - +0.02 / -0.02
+     - -0.52 / -0.58
+   * - ``tt_hot``
+     - +0.73 / -0.73
+     - -0.55 / -0.70
+   * - ``ss_cold``
+     - +0.08 / -0.08
+     - -0.23 / -0.61
+   * - ``ss_hot``
+     - +0.20 / -0.20
+     - -0.05 / -1.05
+   * - ``ff_cold``
+     - +0.05 / -0.05
+     - -0.67 / -0.67
+   * - ``ff_hot``
+     - +3.52 / -3.52
+     - -0.02 / -0.55
+
+Two causes showed in copies of these netlists. In the NAND SR latch the input nmos sits between
+the output and the series node, so whether its channel conducts depends on the decision held,
+and the stage 2 output on its gate carries a load that follows the last decision. At ``ff_hot``
+stage 1 has hardly begun to split when ``ck2`` rises, so stage 2 decides almost on its own: on
+the schematic 0.5 fF on one stage 2 output moved the trip point by 3.7 mV at ``ff_hot`` and by
+under 0.03 mV at ``tt``. With the input nmos moved to the rail in a copy of the netlist, the
+spread at ``ff_hot`` fell to +/-0.67 mV on the schematic and to 0.06 mV after extraction, but at
+``ss_hot`` after extraction it stayed at 1.0 mV. There the cause is time. A fraction of a
+millivolt in, stage 2 has not pulled its output down far enough to set the SR latch when ``ck2``
+falls, and the latch keeps the decision before. Clock periods of 3 ns and 5 ns with the same
+high phase left it unchanged, and so did precharge devices twice as wide.
+
+Moving the input nmos to the rail also moves it in the floor plan, and with that wiring the
+sizer chose another point (score 28.98: a smaller stage 2, a larger SR latch, wider precharge).
+Drawn, DRC and LVS clean and extracted in a scratch build, it tripped at +2.27 mV after a 0 and
+at -3.11 mV after a 1 at ``ss_hot``, and on its schematic at +0.5 mV stage 2 was still at 0.26 V
+as ``ck2`` fell. The sizer's decision rule, the delay at 0.1 mV against the time until ``ck2``
+falls, read 0.95 for that point and 0.98 for this one, so it does not see the effect (Sizing,
+section Next correction). The design point keeps the input nmos at the output. After extraction
+both of its trip points lie within the ``systematic_offset`` row's 1 mV at every corner but
+``ss_hot``, where a run of ones moves the trip point to -1.05 mV. The row is taken on the rising
+ramp, as the specification's method is. ``tests/test_latch_memory.py`` holds the schematic at
+``tt``, ``ss_hot`` and ``ff_hot`` to deciding +/-1 mV by its sign, whatever the latch held before,
+and ``ff_hot`` is a listed miss.
+
 Noise
 ~~~~~
 

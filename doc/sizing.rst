@@ -258,23 +258,97 @@ the sense latch document, section Noise), and the tail and precharge devices.
 Area
 ~~~~
 
-The area is the bounding box that the layout script draws, found by placing its rows from the
-sizes alone. Each device's active area is ng L + (ng - 1) 0.38 um + 2 x 0.34 um long and W/ng
-tall, as the kit's PCell draws it. The rows keep the script's gaps (0.5 um inside a row, 0.3 um
-between clock inverters and SR latch columns, 0.9 um between the stage 2 pair and its latch
-device) and line up where the script lines them up, the widest row sets the width, and the rows
-with their wiring channels and five tap strips set the height. The script takes these gaps and
-channels from the floor plan, so the two cannot drift apart. A NAND SR latch, which the script
-does not draw, is placed as the symmetric latch's two rows with two columns a side.
+The area is the bounding box of the dense floor plan in ``lynx/latch_floorplan.py``, which
+places every device from the sizes alone. The layout script draws each device at the spot the
+floor plan gives it and routes from there, so the model and the drawing share one placement.
+Each device's active area is ng L + (ng - 1) 0.38 um + 2 x 0.34 um long and W/ng tall, as the
+kit's PCell draws it, and every spot is snapped to the 5 nm grid.
 
-Up to attempt 4 the model summed each device's footprint with four tap strips and multiplied by
-an overhead of 2.642, the first cut's layout over its footprints. For the point of attempt 4 it
-gave 364.7 um2 against 532.0 um2 drawn, a ratio of 1.46 against a margin of 1.0, because that
-floor plan has a wider cross-quad row and a clock row pair the first cut's lacked. The floor
-plan gives 532.0 um2 for that point, and the drawn outline to the nanometre for three variants
-of it drawn on 2026-12-24 (a pmos stage 2 with one tail, a narrower input pair with a wider
-stage 1 pmos latch, and a pmos stage 2 with a split tail, long keepers and a wider stage 2 pair).
-The area margin stays 1.0. The first cut, drawn by the present script, would take 376.8 um2.
+The rows, from the bottom, are a substrate tie, the stage 1 tail, the two rows of the
+cross-quad, the latch nmos with the ``b`` node capacitors beyond them, the latch pmos with the
+reset devices, a well tie, the stage 2 pmos and nmos rows, a substrate tie, the clock buffer
+with the two NAND halves of the SR latch beside it in one nmos and one pmos row, and a well tie.
+Four tap strips serve eleven rows, where the old floor plan had five strips and separate bands
+for the clock buffer and the SR latch. The reset device of ``s1_bp`` sits between the latch pmos
+and the axis where it fits and is at least 0.75 um tall, and beyond the ``x`` reset device
+otherwise. The frame lies 0.3 um past the outermost active area, 0.31 um past a pmos (the
+PCell's own well), and far enough out that the vdd column clears the Metal3 columns of the stage
+2 and SR latch outputs. A point whose stage 2 reset devices would reach its latch pmos is
+refused.
+
+The floor plan draws the NAND SR latch with one stage 1 tail on ``ck1`` and an nmos stage 2 on
+``ck2``, with or without the ``b`` node capacitors. The sizer searches only these two
+structures. The other six are still predicted, with no area. The layout of the design point is
+10.25 um by 29.255 um (299.9 um2), the first cut's sizes take 9.89 um by 26.59 um (263.0 um2,
+against 285.9 um2 in its own older layout and 376.8 um2 in attempt 5's floor plan), and attempt
+5's sizes with the NAND latch take 328.7 um2. ``tests/test_latch_floorplan.py`` holds the outline
+to the drawn box of these points and of the built layout in every run.
+
+Wiring
+~~~~~~
+
+Every net but the supplies gets a wiring capacitance from the floor plan before any other
+model runs: 0.196 fF per um of the half perimeter around the centres of the devices on the net,
+plus 0.486 fF per device. The two factors are a least-squares fit to the extracted netlist of
+attempt 6's first dense point, which a search without capacitors gave, drawn and extracted with
+``signoff sim offset_mc`` in a scratch build on 2026-12-24. Against that netlist the estimate lies within 0.82 to 1.16 of the
+extracted wiring on the integrating nodes (``s1_bp``, ``s1_bn`` 0.82, ``s1_xp``, ``s1_xn``
+0.94), the stage 2 outputs, the outputs (0.99 and 1.07) and the clocks (``ck1`` 1.12, ``ck2``
+1.02). It is half the extracted wiring on ``inp`` and ``inn``, whose pins run round the
+cross-quad, and 0.69 on ``s1_tail``, and three times it on the tiny NAND nodes. With the
+estimate in place of that netlist's wiring the models moved by under 2.5 % in offset and delay.
+``lynx size latch --predict`` adds the same estimate unless ``--netlist`` names an extracted
+netlist.
+
+Capacitors
+~~~~~~~~~~
+
+A capacitor on each ``b`` node lengthens the integration and lowers the offset, and the dense
+floor plan takes away much of the wiring that did so in attempt 5's layout. On attempt 5's
+extracted netlist, with the same 40 mismatch samples (a scratch run with the netlist edited and
+given to ``signoff sim offset_mc`` through a configuration of its own, 2026-12-24), the offset
+sigma moved as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Wiring and added capacitance
+     - ``ff_hot`` (mV)
+     - ``tt_hot`` (mV)
+   * - As extracted
+     - 4.71
+     - 4.33
+   * - Wiring on the ``s1_b`` and ``s1_x`` nodes halved
+     - 4.96
+     - 4.57
+   * - Wiring on ``ck2`` times 0.3
+     - 4.78
+     - 4.38
+   * - Wiring on ``ck1`` halved
+     - 5.09
+     - 4.73
+   * - All three, the dense estimate
+     - 4.97
+     - 4.59
+   * - The dense estimate and 4 fF on each ``b`` node
+     - 4.51
+     - 4.15
+   * - The dense estimate and 8 fF on each ``b`` node
+     - 4.19
+     - 3.84
+   * - The dense estimate and 4 fF on each ``x`` node
+     - 4.81
+     - 4.46
+
+Capacitance on the ``b`` nodes is what helps, and the slower ``ck1`` edge of a long wire helps
+too, which no model holds. The offset model therefore takes the whole offset times
+(Cb / (Cb - C))^-0.63, where C is the capacitors' gate capacitance at VGS = VDD with no drain
+voltage and Cb is the ``b`` node with them. The exponent fits both added capacitances at both
+corners within 0.04. The fit covers ratios up to 1.33, and no more than a ratio of 2.5 is
+credited. The design point sits at 1.92 to 2.02, and its offset after extraction came out at
+0.83 to 0.90 of the prediction (section Attempts), so the model held that far. The capacitor is an nmos of 0.5 um
+length whose width the search chooses, with its source, drain and body on ``vss``.
 
 Held against simulation
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,16 +516,21 @@ is not predicted.
 
 The variables are the input pair's unit width and length, both stage 1 latch pairs' widths and
 lengths, the stage 1 tail's width and length (a long tail is the current-limited tail), the stage 1
-precharge, the late tail of a split, one scale each for the clock buffer, stage 2 and the SR
-latch, a scale on the inverters between ``ck1`` and stage 2's clock (the ``ck2`` delay), and
-the input common mode from 0.87 V, the preamp's floor in design review R11, to 0.9 V. The common
+precharge, the late tail of a split, the width of the ``b`` node capacitors, one scale each for
+the clock buffer, stage 2 and the SR latch, a scale on the inverters between ``ck1`` and stage 2's
+clock (the ``ck2`` delay), and the input common mode from 0.87 V, the preamp's floor in design
+review R11, to 0.9 V. The common
 mode is written into the design point (``[design] common_mode``), and every bench takes it
 from there.
 
 The score is the largest share of its limit that any row takes at ``ff_hot``, ``ss_hot`` and
-``ss_cold``, so that a score under 1 means every row is met. Two rules count as rows whose limit
-is 1, and each unit by which one is broken adds ten to the score, so the search keeps to them
-however far the rows are from their limits:
+``ss_cold``, so that a score under 1 means every row is met. A row that has been met once must
+stay met, so the sizer reads ``signoff/pending`` and holds every predicted row that is not
+pending there (now the random offset, the noise and the area). Each unit by which a held row's
+share exceeds 1 adds 100 to the score, more than any pending row can win back, and each unit of
+the area adds a million, because the area is the drawn box itself and has no margin to trade.
+The rules count as rows whose limit is 1, and each unit by which one is broken adds 1,000,
+because a point that breaks one does not work:
 
 - The ``ck2`` rule. Stage 1's difference at the 5 mV overdrive when stage 2's clock crosses mid
   supply must be at least ten times stage 2's own offset sigma. It uses the physical
@@ -459,18 +538,31 @@ however far the rows are from their limits:
   rail and stage 2's own time. Stage 2's sigma carries the calibration's stage 2 factor (0.33 on
   the sigma in the committed fit), which was fitted for stage 2's share of the input offset and
   makes the rule looser than the physical sigma would.
-- The reset rule. Four half-swing times, C VDD / (2 I_eff), of the slowest precharge device of
+- The reset rule. 2.5 half-swing times, C VDD / (2 I_eff), of the slowest precharge device of
   either stage must fit in the 0.95 ns low phase of the benches' 2 ns clock. It was added after
-  attempt 1 below.
+  attempt 1 below with four half-swing times, and cut to 2.5 once the wiring came into the
+  model, because attempt 6's first dense point read 1.47 on four at ``ss_hot`` and still reset
+  fully in every cycle of the noise bench on its extracted layout.
+- The decide rule. The delay, plus ln(50) regeneration time constants for an input of 0.1 mV
+  rather than 5 mV, must end before stage 2's clock falls, 0.95 ns after ``ck`` plus the
+  buffer's delay to stage 2's clock. Without it the search took weak tails whose ``q`` did not
+  rise within the bench at ``ff_hot`` (the first two searches of attempt 6). It does not see
+  decisions near the trip point that stay unfinished when stage 2's clock falls at ``ss_hot``
+  after extraction (section Next correction).
 
-scipy's ``differential_evolution`` searches each of the eight structures (population 4 per
-variable, 10 generations), then the best two again from their own best points (population 8,
-30 generations). Differential evolution was chosen because the score has corners wherever the
-binding row changes and the structures' models are not smooth in every size, and it needs no
-gradient. Its seed and population are fixed, so the same tables give the same point, and the
-structures run side by side in processes with the same result (``tests/test_latch_size.py``).
-Each structure's best point is predicted at all seven corners, where both rules are checked
-again.
+The stage 1 tail is at most 0.3 um long. A later search point of attempt 6, with a 0.44 um tail,
+gave no ones at 0.1 mV above the trip point that the noise bench had found at ``ff_hot``, and longer
+tails left ``q`` stuck at ``ff_hot`` on the schematic before.
+
+scipy's ``differential_evolution`` searches each structure the layout draws (population 4 per
+variable, 10 generations), then the best one again from its own best point (population 8, 80
+generations). With 30 generations the long search of the structure with capacitors stopped at a
+score of 45, at a point whose acceptance runs it refused, where 80 generations found 32. Differential evolution was chosen because the
+score has corners wherever the binding row changes and the structures' models are not smooth in
+every size, and it needs no gradient. Its seed and population are fixed, so the same tables give
+the same point, and the structures run side by side in processes with the same result
+(``tests/test_latch_size.py``). Each structure's best point is predicted at all seven corners,
+where the rules are checked again.
 
 The points are then taken in order of score. Each is simulated with the ``delay`` bench at
 ``ff_hot`` and ``ss_hot`` on its schematic (``lynx/latch_accept.py``). A point is refused where
@@ -509,8 +601,9 @@ Attempts
 Each attempt is a search, its point confirmed on the schematic at all seven corners with every
 bench and 40 mismatch samples (``make candidate-runs ATTEMPT=N``, study
 ``designs/studies/latch_attemptN.toml``, the point in ``designs/sizer/attempts``), and the
-models corrected from what the runs showed. Attempt 4's point was laid out and signed off
-without these runs, and only its two acceptance runs are on the schematic.
+models corrected from what the runs showed. The points of attempts 4 and 6 were laid out and
+signed off without these runs, and only their two acceptance runs and the schematic ramp of
+``make ramp-schematic`` are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -568,17 +661,34 @@ without these runs, and only its two acceptance runs are on the schematic.
        0.66 to 0.75 and 0.78 to 0.89. The delay miss is mostly wiring the search does not
        count (section Next correction). Stage 2 ended opposite to stage 1 in 15 and 9 of 40
        stage order samples at ``ff_hot``.
+   * - 6
+     - The dense floor plan as the area model (section Area), its wiring in every prediction
+       (section Wiring), the ``b`` node capacitors (section Capacitors), the rows met once held
+       (section Search rules), the reset rule at 2.5 half-swing times and the decide rule. The
+       NAND SR latch with one tail and an nmos stage 2, capacitors 3.16 um by 0.5 um, taken,
+       score 31.68, common mode 0.886 V, input units 5.65 um by 0.465 um. Predicted 3.28 to
+       4.19 mV, 713 to 1254 ps, 487 to 499 fJ, 299.86 um2.
+     - Acceptance runs only, 657 ps (``ff_hot``) and 975 ps (``ss_hot``). After extraction 3.47 mV
+       (``tt_hot``), 1186 ps (``ss_hot``), 386 fJ (``ff_hot``), 0.65 mV systematic, 299.9 um2
+     - The design point (the sense latch document, Trust table), the first to meet the area and
+       the random offset together. After extraction the offset was predicted at 0.83 to 0.90,
+       the delay at 0.86 to 1.01 and the energy at 0.67 to 0.77. Its trip point depends on
+       the decision before it, by up to +/-3.5 mV on the schematic at ``ff_hot`` and 1.0 mV after
+       extraction at ``ss_hot`` (the sense latch document, section Decisions that follow the
+       last one). ``make candidate-runs ATTEMPT=6`` was not run.
 
-No point of any structure meets every row, in any attempt. Attempts 4 and 5 are laid out and
-signed off, and attempt 5's figures are held against its predictions in the trust table of the
-sense latch document. Its point is the first to meet the random offset, and the offset row left
-``signoff/pending`` with it. The best figures after extraction at their worst corners are attempt
-5's 4.71 mV of offset sigma, 410 fJ and 501.7 um2 and attempt 4's 723 ps; on the schematic the
-best were attempt 2's 5.34 mV and 354 fJ and attempt 3's 678 ps. The rows move against each other
+No point of any structure meets every row, in any attempt. Attempts 4, 5 and 6 are laid out and
+signed off, and attempt 6's figures are held against its predictions in the trust table of the
+sense latch document. Attempt 5's point was the first to meet the random offset, and the offset
+row left ``signoff/pending`` with it. Attempt 6's meets the offset and the area, which the first
+cut had met and attempts 4 and 5 missed. The best figures after extraction at their worst
+corners are attempt 6's 3.47 mV of offset sigma and 299.9 um2, attempt 6's 386 fJ and attempt
+4's 723 ps. On the schematic the best were attempt 2's 5.34 mV and 354 fJ and attempt 3's 678 ps. The rows move against each other
 along one trade. The input pair and latch nmos that bring the offset under 5 mV load the ``b``
 and ``x`` nodes (28 fF on each ``b`` node of attempt 5 with its wiring), which the precharge must
 recharge in every cycle, so energy rises as the offset falls, and the current that would recover
-the delay costs energy again. The delay, energy and area rows and ``sizing:latch`` stay pending
+the delay costs energy again. In attempt 6 the ``b`` node capacitors bought the offset in the
+area, and the delay grew to 1186 ps. The delay and energy rows and ``sizing:latch`` stay pending
 with these figures. Attempt 3's candidate also let stage 2 decide before stage 1 in more mismatch
 samples than the first cut (5 and 7 of 40 at ``ff_hot``, against 2 and 0), and left one
 noise-bench decision unresolved at ``tt_cold`` and at ``ss_cold`` (``make candidate-runs
@@ -590,22 +700,29 @@ loaded in 3.0 CPU s and each prediction at seven corners took 291 ms. Finding th
 a grid later took a prediction at three corners from 52 ms to 34 ms. The search with its
 acceptance runs (``make size`` of 2026-12-23 12:40, the committed candidate) took 248 s of wall
 time and 11.9 CPU minutes on 8 cores, most of it in the longer search of the best two
-structures, which run one to a core. CI runs it once in ``make test``.
+structures, which run one to a core. For attempt 6, with the floor plan and its wiring in every
+prediction and 80 generations in the refinement, the search with its acceptance runs took 722 s
+of wall time and 12.9 CPU minutes on 6 cores (2026-12-24). CI runs it once in ``make test``.
 
 Next correction
 ~~~~~~~~~~~~~~~
 
-The search predicts every point without wiring, and the margins file takes the first cut's
-extraction factor of 1.19 for the delay. The sized points are larger and taller, and extraction
-added 1.27 to 1.31 to attempt 4's delay (signed off over its acceptance runs on the schematic
-at ``ff_hot`` and ``ss_hot``) and 1.29 to 1.36 to attempt 5's, at all seven corners, with 1.15
-to 1.23 on its energy against the 1.21 of the margins file (``make candidate-runs ATTEMPT=5``).
-With the wiring of attempt 5's extracted netlist added, its signed-off delay lies at 0.96 to 1.13 times the model's (the sense
-latch document, Trust table). The next attempt therefore takes a wiring estimate into the search,
-from the floor plan of each point or at least from the last extracted layout, with the extraction
-margins measured again against it. It also needs the calibration refit with the runs of attempts
-3 to 5, the ``ck2`` rule taken at the input's noise level rather than at 5 mV (attempt 5's
-stage 2 ended opposite to stage 1 in 15 of 40 samples at 0.1 mV and ``ff_hot``), and a rule on
-resolution time. None of these was made in this round. A point that meets the delay must also
-decide in stage 1 well inside 500 ps: with the wiring, attempt 5's stage 1 has decided 496 ps
-after the clock at ``tt``, so the trade above stands whatever the wiring model.
+The wiring of the floor plan is now in every prediction, and the area, the random offset and the
+noise are held. What the search does not see is how long a decision near the trip point takes.
+The decide rule holds the delay at 0.1 mV against the fall of ``ck2`` and read 0.98 at ``ss_hot``
+for the design point, yet after extraction a decision within about a millivolt of the trip point
+at ``ss_hot`` does not finish before ``ck2`` falls, and the SR latch keeps the decision before
+(the sense latch document, section Decisions that follow the last one). The sizer's point for
+the SR latch with its input nmos at the rail read 0.95 on the rule, and its layout tripped
+5.4 mV apart after a 0 and after a 1 at ``ss_hot``. The rule needs the swing of stage 2 that sets
+the SR latch, with stage 2's input pair falling with stage 1's common mode, and an acceptance run
+of a run of ones followed by a small input, as the acceptance runs now hold the delay. Only then
+can the SR latch take its input nmos at the rail, which removes the load that follows the last
+decision at ``ff_hot``.
+
+The next attempt also needs the calibration refit with the runs of attempts 3 to 6, the ``ck2``
+rule taken at the input's noise level rather than at 5 mV (attempt 5's stage 2 ended opposite
+to stage 1 in 15 of 40 samples at 0.1 mV and ``ff_hot``), and the delay margin measured again
+against the wiring estimate. None of these was made in this round. The delay row stays the
+trade of the Attempts section: the capacitors that hold the random offset at 300 um2 slow stage
+1, and current that would win the delay back costs energy.

@@ -4,15 +4,15 @@
 Offsets of the `offset_ramp` bench at every corner, side by side as in sim0 and sim1 of
 "Samplers, Testing". Coarse is the crossing of the 1 mV ramp and refined that of the 0.1 mV ramp,
 both as inp minus inn. The schematic figures are the runs in `build/offsets/ramp_schematic` and the
-extracted figures the runs in `build/signoff/sense_latch`, both of signoff sim in build/offsets/ramp_schematic and the signoff run of 2026-12-22 in build/signoff/sense_latch (signoff 1.6c).
+extracted figures the runs in `build/signoff/sense_latch`, both of signoff sim in build/offsets/ramp_schematic and signoff run signoff/sense_latch.toml of attempt 6's point in a scratch build, 2026-12-25 02:45 to 03:17 (signoff 1.6c).
 Each difference is extracted minus schematic.
 
 | Corner | Schematic coarse (mV) | Schematic refined (mV) | Extracted coarse (mV) | Extracted refined (mV) | Coarse difference (mV) | Refined difference (mV) |
 |---|---|---|---|---|---|---|
-| tt | -0.50 | -0.05 | -0.50 | -0.05 | +0.00 | +0.00 |
-| tt_cold | -0.50 | -0.05 | -0.50 | -0.05 | +0.00 | +0.00 |
-| tt_hot | 0.50 | 0.05 | -0.50 | -0.15 | -1.00 | -0.20 |
-| ss_cold | -0.50 | -0.05 | -0.50 | -0.05 | +0.00 | +0.00 |
-| ss_hot | 0.50 | 0.05 | -0.50 | -0.15 | -1.00 | -0.20 |
-| ff_cold | -0.50 | -0.05 | -0.50 | -0.05 | +0.00 | +0.00 |
-| ff_hot | 0.50 | 0.25 | -0.50 | -0.05 | -1.00 | -0.30 |
+| tt | 0.50 | 0.05 | -0.50 | -0.55 | -1.00 | -0.60 |
+| tt_cold | 0.50 | 0.05 | -0.50 | -0.55 | -1.00 | -0.60 |
+| tt_hot | 0.50 | 0.75 | -0.50 | -0.45 | -1.00 | -1.20 |
+| ss_cold | 0.50 | 0.05 | -0.50 | -0.25 | -1.00 | -0.30 |
+| ss_hot | 0.50 | 0.25 | -0.50 | 0.15 | -1.00 | -0.10 |
+| ff_cold | 0.50 | 0.05 | -0.50 | -0.65 | -1.00 | -0.70 |
+| ff_hot | 3.50 | 3.55 | -0.50 | -0.05 | -4.00 | -3.60 |
