@@ -363,6 +363,14 @@ of wall time and 139 CPU minutes, with 3309 s in ``spec`` and 301 s in the fault
 minutes over the budget of 60 minutes. Meeting it needs less sense latch work in CI, most of
 which is the noise bench and the 40-sample Monte Carlo at seven corners. No cut is made yet.
 
+On a fresh clone of commit 6934f27, which holds attempt 6's point, the same run under ``taskset
+-c 0,1`` with an empty HOME started at 03:37 on 2026-12-25 and passed with ``SIGNOFF OPEN`` after
+93 min 4 s of wall time and 154 CPU minutes, with 4070 s in ``spec`` and 353 s in the faults.
+Another fresh-clone CI ran on the other six cores for its first 57 minutes. The file times of
+that run's sign-off folder put ``noise`` from 04:09 to 04:59 and ``offset_mc`` from 03:51 to
+04:07, so the noise bench is still the largest step. The run is 33 minutes over the budget of
+60 minutes, and no cut is made yet.
+
 The run before it, on 2026-12-22 at 18:53 without the noise bench and with the plain
 bisection, took 41 min 51 s while the other six cores ran ``make mc``. The run before the
 offset benches took 2 min 45 s.
