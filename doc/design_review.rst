@@ -225,6 +225,12 @@ The plan's review of the dense floor plan, the front and the rebuilt CI budget l
      - medium
      - The front takes the worst of the seven corners.
      - The front issue, not yet built (``sizing:latch``).
+   * - R29
+     - A pytest case gated CI on the centre of the noise bench's moved levels, a draw of
+       ``trnoise``, and failed one fresh-clone CI of 2026-12-25.
+     - medium
+     - The gate reads the run before from its log; the 0.2 mV bound stays as a listed miss.
+     - The noise bench's pytest cases, run by CI.
 
 CI time budget
 --------------

@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from lynx import cli, kit, noise, noise_bench, predict
 
 BOLTZMANN = 1.380649e-23
+HERE = Path(__file__).resolve().parent
 HEADER = "\n".join([*kit.corner_lines("tt"), ".temp 27", ".param vdd=1.2"]) if kit.pdk_root().is_dir() else ""
 
 
@@ -127,21 +129,43 @@ def test_loosest_fit_just_either_side(share, ok):
             noise_bench.decided(fit)
 
 
-# a prediction four times the source puts both levels past 4 sigma, where a level has no ones or no zeros
+# a prediction four times the source puts both levels past 4 sigma, where a level has no ones or no zeros;
+# one run of the moves serves both tests below
 
-def test_levels_move_in_when_the_prediction_is_far_too_high(at_root, cases, tmp_path):
-    levels, late, moves = noise_bench.measured(HEADER, ideal(cases, 0.3), 0.3, 4.0, 1e-3, tmp_path)
+@pytest.fixture(scope="module")
+def far_too_high(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("far_too_high")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(HERE.parent)
+        patch.setenv("PDK", kit.KIT)
+        levels, _, moves = noise_bench.measured(HEADER, ideal(HERE / "cases", 0.3), 0.3, 4.0, 1e-3, folder)
+    return levels, moves, folder
+
+
+def test_levels_move_in_when_the_prediction_is_far_too_high(far_too_high):
+    levels, moves, folder = far_too_high
     assert 1 <= moves <= noise_bench.MOVES
     assert all(0 < level.ones < level.count for level in levels)
     distance = noise.LEVEL_Z * 4.0 / 2 ** moves
     # The bench prints each level as the solved node reads at one time point, which has come out up to
     # 21 uV from the value set, inside ngspice's tolerances near 0.9 V. Halving the distance moves a
-    # level by 0.55 mV at least, and each move centres the levels on the trip point the run before showed,
-    # which lies within a fifth of the ideal comparator's 1 mV sigma of its 0.3 mV.
+    # level by 0.55 mV at least, and each move centres the levels on the trip point that the run before
+    # showed, read back from that run's log.
     low, high = (level.level_mv for level in levels)
     assert high - low == pytest.approx(2 * distance, abs=0.05)
+    before = noise.read_levels(folder / "runs" / f"decisions_{moves - 1}" / noise_bench.ngspice.LOG)
+    assert (low + high) / 2 == pytest.approx(noise_bench.centred(before), abs=0.05)
+    assert (folder / "runs" / "decisions_0").is_dir()
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: the centre of the moved levels is a draw of trnoise, which "
+                   "does not repeat in ngspice 45, and a move can read the trip point from a level with 1 of 103 "
+                   "decisions; in 48 runs of 2026-12-25 the centre fell from -0.04 mV to 0.73 mV, more than "
+                   "0.2 mV from the 0.3 mV trip point in 7")
+def test_moved_levels_centred_within_a_fifth_of_sigma_of_the_trip_point(far_too_high):
+    levels, _, _ = far_too_high
+    low, high = (level.level_mv for level in levels)
     assert (low + high) / 2 == pytest.approx(0.3, abs=0.2)
-    assert (tmp_path / "runs" / "decisions_0").is_dir()
 
 
 # the trip point a run shows, for the next move
