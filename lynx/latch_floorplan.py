@@ -42,7 +42,7 @@ CLOCK_P = ["ckb_p", "ck1_p", "ck1b_p", "ck2_p"]
 
 
 # Wiring of a net: a capacitance per um of the half perimeter around its devices' centres and one per device
-# terminal on it, fitted by least squares to the extracted netlist of the first dense point (signoff sim
+# with a terminal on it, fitted by least squares to the extracted netlist of the first dense point (signoff sim
 # offset_mc of 2026-12-24, the sizing document, section Wiring)
 WIRE_PER_UM = 0.196e-15
 WIRE_PER_PIN = 0.486e-15

@@ -1,7 +1,7 @@
 """Small decisions of the design point's schematic after a run of ones or of zeros"""
 import pytest
 
-from lynx import kit, ngspice
+from lynx import design, kit, ngspice
 
 CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_hot": ("ff", 125)}
 MISSES = {
@@ -14,6 +14,7 @@ MISSES = {
 
 def decision(root, tmp_path, corner, history_mv, test_mv):
     process, temperature = CORNERS[corner]
+    common_mode = design.common_mode(design.read(root / "designs" / "sense_latch.toml"))
     deck = "\n".join([
         "sense latch decision after a run of one decision",
         *kit.corner_lines(process),
@@ -23,8 +24,8 @@ def decision(root, tmp_path, corner, history_mv, test_mv):
         "Vdd vdd 0 1.2",
         "Vss vss 0 0",
         "Vck ck 0 PULSE(0 1.2 0.5n 50p 50p 0.95n 2n)",
-        "Vinn inn 0 0.8862",
-        f"Binp inp 0 V = 0.8862 + (time < 12n ? {history_mv}m : {test_mv}m)",
+        f"Vinn inn 0 {common_mode}",
+        f"Binp inp 0 V = {common_mode} + (time < 12n ? {history_mv}m : {test_mv}m)",
         "Cq q 0 10f",
         "Cqb qb 0 10f",
         ".control",
